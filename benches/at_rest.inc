@@ -1,0 +1,26 @@
+* Mixer ports at rest: supply, reference, terminated LO and the IF load
+
+.param gain_level=1
+
+* Supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 50u
+rref iref 0 10meg
+
+* RF port behind its 50 ohm source and pad
+rrf rf_s rfin 50
+cpad rfin 0 80f
+
+* LO port held, 100 ohm differential through DC blocks
+rlop 0 lop_r 50
+rlon 0 lon_r 50
+clop lop_r lop 10p
+clon lon_r lon 10p
+
+* Gain select and the IF load of the next stage
+vgain gain_s 0 {gain_level*vdd}
+rgain gain_s gain 200
+rload ifp ifn 1k
+cload ifp ifn 0.5p
+
+xdut vdd 0 rfin lop lon ifp ifn iref gain mixer

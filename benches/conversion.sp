@@ -1,0 +1,79 @@
+* Conversion gain, IF flatness and power
+.include ../design/mixer.spice
+
+.param gain_level=1
+.param rf_emf=6.3246m
+.param lo_emf=0.8944
+
+* Supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 50u
+rref iref 0 10meg
+
+* RF source, three tones at -40 dBm available, 50 ohm and pad
+vrf1 rf1 0 dc 0 sin(0 {rf_emf} 3.95g)
+vrf2 rf2 rf1 dc 0 sin(0 {rf_emf} 4.0g)
+vrf3 rf3 rf2 dc 0 sin(0 {rf_emf} 4.4g)
+rrf rf3 rfin 50
+cpad rfin 0 80f
+
+* LO source, 0 dBm into 100 ohm differential, through DC blocks
+vlop lop_s 0 dc 0 sin(0 {lo_emf/2} 3.9g 0 0 0)
+vlon lon_s 0 dc 0 sin(0 {lo_emf/2} 3.9g 0 0 180)
+rlop lop_s lop_r 50
+rlon lon_s lon_r 50
+clop lop_r lop 10p
+clon lon_r lon 10p
+
+* Gain select from a CMOS driver
+vgain gain_s 0 {gain_level*vdd}
+rgain gain_s gain 200
+
+* IF load of the next stage
+rload ifp ifn 1k
+cload ifp ifn 0.5p
+
+xdut vdd 0 rfin lop lon ifp ifn iref gain mixer
+
+.control
+save v(ifp) v(ifn) i(vdd) v(vdd)
+let vavail = 3.1623m
+
+* Run both modes, high gain first
+foreach level 1 0
+  if $level = 1
+    set mode = hg
+  else
+    set mode = lg
+  end
+  alterparam gain_level = $level
+  reset
+  tran 2p 50n 30n
+
+  * Average the supply power over the window
+  let supply = -i(vdd)*v(vdd)*1000
+  meas tran supply_mw avg supply from=30n to=50n
+  set power_{$mode} = "$&supply_mw"
+
+  * Take the IF tones by a DFT over whole periods
+  linearize v(ifp) v(ifn)
+  let vd = v(ifp) - v(ifn)
+  let phase = 2*pi*time
+  let a50 = 2*sqrt(mean(vd*cos(50e6*phase))^2 + mean(vd*sin(50e6*phase))^2)
+  let a100 = 2*sqrt(mean(vd*cos(100e6*phase))^2 + mean(vd*sin(100e6*phase))^2)
+  let a500 = 2*sqrt(mean(vd*cos(500e6*phase))^2 + mean(vd*sin(500e6*phase))^2)
+  let gain = db(a100/vavail)
+  let flatness = db(a500/a50)
+  echo "cg_{$mode}_db = $&gain"
+  echo "if_flat_{$mode}_db = $&flatness"
+end
+
+let power_mw = $power_hg
+if $power_lg > $power_hg
+  let power_mw = $power_lg
+end
+echo "power_hg_mw = $power_hg"
+echo "power_lg_mw = $power_lg"
+echo "power_mw = $&power_mw"
+.endc
+.end

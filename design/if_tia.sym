@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -100 80 -100 {}
+L 4 80 -100 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -100 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=VDD dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=XP dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=XN dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=GAIN dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=NB dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=IFP dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=IFN dir=out}
+L 7 -100 -80 -80 -80 {}
+T {VDD} -75 -86 0 0 0.2 0.2 {}
+L 7 -100 80 -80 80 {}
+T {VSS} -75 74 0 0 0.2 0.2 {}
+L 7 -100 -40 -80 -40 {}
+T {XP} -75 -46 0 0 0.2 0.2 {}
+L 7 -100 -20 -80 -20 {}
+T {XN} -75 -26 0 0 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+T {GAIN} -75 14 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+T {NB} -75 34 0 0 0.2 0.2 {}
+L 7 80 -20 100 -20 {}
+T {IFP} 75 -26 0 1 0.2 0.2 {}
+L 7 80 20 100 20 {}
+T {IFN} 75 14 0 1 0.2 0.2 {}
+T {@symname} -40 -95 0 0 0.25 0.25 {}
+T {@name} -40 105 0 0 0.25 0.25 {}
