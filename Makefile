@@ -26,9 +26,11 @@ build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run the whole sign-off
+# Run the whole sign-off and show every figure by corner
 signoff: netlist
 	signoff run $(CONFIG)
+	@cat build/signoff/micromixer/spec/table.md
+	@cat build/signoff/micromixer/spec/values.csv
 
 # Run the project's own tests, then the sign-off
 unit:
