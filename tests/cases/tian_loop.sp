@@ -17,6 +17,7 @@ xp xp half sign=1
 xn xn half sign=-1
 
 .control
+set num_threads=1
 ac dec 10 1e6 1e11
 wrdata tian_voltage.txt v(xp.b) v(xn.b) v(xp) v(xn)
 alterparam loop_v = 0
