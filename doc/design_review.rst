@@ -36,7 +36,7 @@ The plan was reviewed before the first circuit, by hand calculation against the 
      - A quarter-size replica does not exist, and an Nx = 1 replica at half the density set I0 to 0.22 mA.
      - major
      - The replica is two Nx = 1 diodes at I0/4 with 4× the emitter resistors, at the density of Q1 and Q2. I0 is 389 to 416 uA over the corners.
-     - headroom bench prints i0_ua at every corner and temperature; rows s11 and cg_hg
+     - headroom bench printing i0_ua at every corner and temperature, and rows s11 and cg_hg
    * - R6
      - High gain is the binding phase-margin case, and a switch on the Y side adds a pole.
      - major

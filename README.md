@@ -18,7 +18,7 @@ A double-balanced downconversion mixer for a 3.1 to 4.8 GHz ultra-wideband recei
 
 ## Results
 
-The table holds every row of the specification, from `signoff run signoff/micromixer.toml` on commit fe32199, with every block simulated from its schematic (no layout is drawn yet). Each figure is the worst over the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The run ends SIGNOFF OPEN, because the model rows are not built yet.
+The table holds every row of the specification, from `signoff run signoff/micromixer.toml` on commit fe32199, with every block simulated from its schematic (no layout is drawn yet). Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The Vce row gives the worse of -20 and 85 C at each corner. The run ends SIGNOFF OPEN, because the model rows are not built yet.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The table holds every row of the specification, from `signoff run signoff/microm
 |---|---|---|---|
 | VDD, VSS | supply | 2.5 V (2.25 to 2.75 V) | single supply, substrate on VSS |
 | RFIN | input | no DC, on-chip 4 pF block | single-ended RF, 50 ohm, 3.1 to 4.8 GHz |
-| LOP, LON | input | biased inside at VDD - 0.15 V | differential LO, 100 ohm termination on chip, 0 dBm; drive through DC blocks |
+| LOP, LON | input | biased inside at VDD - 0.15 V | differential LO at 0 dBm, 100 ohm termination on chip, driven through DC blocks |
 | IFP, IFN | output | common mode about VDD - 1.05 V | differential IF into 1 kohm in parallel with 0.5 pF |
 | IREF | input | about 1.05 V | 50 uA reference current sourced into the pin |
 | GAIN | input | VDD-domain CMOS | 1 selects high gain, 0 selects low gain |
