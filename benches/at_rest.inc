@@ -12,10 +12,8 @@ rrf rf_s rfin 50
 cpad rfin 0 80f
 
 * LO port held, 100 ohm differential through DC blocks
-rlop 0 lop_r 50
-rlon 0 lon_r 50
-clop lop_r lop 10p
-clon lon_r lon 10p
+.param lo_emf=0
+.include lo_port.inc
 
 * Gain select and the IF load of the next stage
 vgain gain_s 0 {gain_level*vdd}

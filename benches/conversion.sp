@@ -18,12 +18,7 @@ rrf rf3 rfin 50
 cpad rfin 0 80f
 
 * LO source, 0 dBm into 100 ohm differential, through DC blocks
-vlop lop_s 0 dc 0 sin(0 {lo_emf/2} 3.9g 0 0 0)
-vlon lon_s 0 dc 0 sin(0 {lo_emf/2} 3.9g 0 0 180)
-rlop lop_s lop_r 50
-rlon lon_s lon_r 50
-clop lop_r lop 10p
-clon lon_r lon 10p
+.include lo_port.inc
 
 * Gain select from a CMOS driver
 vgain gain_s 0 {gain_level*vdd}

@@ -15,12 +15,7 @@ rrf rf_s rfin 50
 cpad rfin 0 80f
 
 * LO source, 0 dBm into 100 ohm differential, through DC blocks
-vlop lop_s 0 dc 0 sin(0 {lo_emf/2} 3.9g 0 0 0)
-vlon lon_s 0 dc 0 sin(0 {lo_emf/2} 3.9g 0 0 180)
-rlop lop_s lop_r 50
-rlon lon_s lon_r 50
-clop lop_r lop 10p
-clon lon_r lon 10p
+.include lo_port.inc
 
 * GAIN from a CMOS driver: high, low at 20 ns, high again at 45 ns
 vgain gain_s 0 pwl(0 {vdd} 20n {vdd} 21n 0 45n 0 46n {vdd})

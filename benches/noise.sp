@@ -5,6 +5,7 @@
 .param iq_p=0.4m
 .param iq_n=0.4m
 .param x_level=2.25
+.param lo_emf=0
 
 * Supply and two references
 vdd vdd 0 {vdd}
@@ -17,10 +18,7 @@ rref_if iref_if 0 10meg
 vrf rf_s 0 dc 0 ac 1
 rrf rf_s rfin 50 noisy=0
 cpad rfin 0 80f
-rlop 0 lop_r 50
-rlon 0 lon_r 50
-clop lop_r lop 10p
-clon lon_r lon 10p
+.include lo_port.inc
 xfront vdd 0 rfin lop lon iref bqp bqn vbq nb xqp xqn mixer_front
 vhold_p bqp vbq {hold}
 vhold_n bqn vbq {-hold}

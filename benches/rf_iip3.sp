@@ -16,10 +16,8 @@ rrf rf2 rfin 50
 cpad rfin 0 80f
 
 * LO port at rest, quad held through its bias ends
-rlop 0 lop_r 50
-rlon 0 lon_r 50
-clop lop_r lop 10p
-clon lon_r lon 10p
+.param lo_emf=0
+.include lo_port.inc
 xfront vdd 0 rfin lop lon iref bqp bqn vbq nb xqp xqn mixer_front
 vhold_p bqp vbq 0.2
 vhold_n bqn vbq -0.2
