@@ -61,6 +61,14 @@ foreach level 1 0
   let flatness = db(a500/a50)
   echo "cg_{$mode}_db = $&gain"
   echo "if_flat_{$mode}_db = $&flatness"
+
+  * Take the DC offset and the LO leakage at IF from the same window
+  let offset = mean(vd)*1000
+  let leakage = 2*sqrt(mean(vd*cos(3.9e9*phase))^2 + mean(vd*sin(3.9e9*phase))^2)*1000
+  set offset_{$mode} = "$&offset"
+  set leakage_{$mode} = "$&leakage"
+  echo "if_offset_{$mode}_mv = $&offset"
+  echo "lo_leak_{$mode}_mv = $&leakage"
 end
 
 let power_mw = $power_hg
@@ -70,5 +78,17 @@ end
 echo "power_hg_mw = $power_hg"
 echo "power_lg_mw = $power_lg"
 echo "power_mw = $&power_mw"
+
+* Keep the larger offset and leakage of the two modes
+let if_offset_mv = $offset_hg
+if abs($offset_lg) > abs($offset_hg)
+  let if_offset_mv = $offset_lg
+end
+let lo_leak_mv = $leakage_hg
+if $leakage_lg > $leakage_hg
+  let lo_leak_mv = $leakage_lg
+end
+echo "if_offset_mv = $&if_offset_mv"
+echo "lo_leak_mv = $&lo_leak_mv"
 .endc
 .end

@@ -86,5 +86,9 @@ let y_common_min_v = vecmin(y_common)
 echo "x_common_min_v = $&x_common_min_v"
 echo "y_common_min_v = $&y_common_min_v"
 echo "vce_max_v = $&vce_max_v"
+
+* Report Q1's least Vce, which follows VDD one for one
+let vce_q1_min_v = vecmin(v(xdut.xcore.xfront.tailp) - v(xdut.xcore.xfront.xrf.e1))
+echo "vce_q1_min_v = $&vce_q1_min_v"
 .endc
 .end

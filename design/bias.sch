@@ -30,32 +30,32 @@ C {lab_pin.sym} 980 -200 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1020 -230 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {pMOS diode} 1100 -212 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=M4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=M4 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -170 0 1 {name=l17 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 1480 -200 0 0 {name=l18 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1520 -230 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -200 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {2x copy, I0/4 = 100 uA, saturated down to 0.45 V} 1600 -212 0 0 0.3 0.3 {}
+T {3x copy, I0/4 = 150 uA, saturated down to 0.45 V} 1600 -212 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1500 100 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 70 0 1 {name=l21 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 1520 130 0 1 {name=l23 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1520 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {Nx=1 at I0/4, same density as Q1 of rf_stage} 1600 88 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1500 240 0 0 {name=RR1 w=2.5u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 240 0 0 {name=RR1 w=2.5u l=1.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 210 0 0 {name=l25 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 1500 270 0 0 {name=l26 sig_type=std_logic lab=mid}
-T {4x RE1} 1600 228 0 0 0.3 0.3 {}
+T {4x RE1, about 200 ohm} 1600 228 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 1500 400 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1520 370 0 1 {name=l27 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1480 400 0 0 {name=l28 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1520 430 0 1 {name=l29 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 1520 400 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {Nx=1 at I0/4, same density as Q2 of rf_stage} 1600 388 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1500 540 0 0 {name=RR2 w=2.5u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 540 0 0 {name=RR2 w=2.5u l=1.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 510 0 0 {name=l31 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 1500 570 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {4x RE2} 1600 528 0 0 0.3 0.3 {}
+T {4x RE2, about 200 ohm} 1600 528 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 100 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 70 0 0 {name=l33 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 2000 130 0 0 {name=l34 sig_type=std_logic lab=VSS}

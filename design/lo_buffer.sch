@@ -16,23 +16,29 @@ C {iopin.sym} -200 80 0 0 {name=p8 lab=NB}
 C {iopin.sym} -200 120 0 0 {name=p9 lab=QBP}
 C {iopin.sym} -200 160 0 0 {name=p10 lab=QBN}
 T {terminations} 0 -270 0 0 0.3 0.3 {}
-T {w=10u l=1.65u: 50 ohm per side, 100 ohm differential. The wide strip keeps the contact share small.} 0 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -160 0 0 {name=RTP w=10e-6 l=1.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {15 plus 35 ohm per side, 100 ohm differential. The followers take the LO from the tap at 0.7 of the port swing, because the quad tails swing with the LO at twice its rate and their capacitance costs low-gain IIP3 (about 2 dB at the full swing).} 0 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -160 0 0 {name=RTAP w=20e-6 l=0.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -190 0 0 {name=l1 lab=LOP}
-C {lab_pin.sym} 0 -130 0 0 {name=l2 lab=VLO}
-C {sg13g2_pr/rppd.sym} 160 -160 0 0 {name=RTN w=10e-6 l=1.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l2 lab=TAPP}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTBP w=10e-6 l=1.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l33 lab=TAPP}
+C {lab_pin.sym} 0 30 0 0 {name=l34 lab=VLO}
+C {sg13g2_pr/rppd.sym} 160 -160 0 0 {name=RTAN w=20e-6 l=0.91e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -190 0 0 {name=l3 lab=LON}
-C {lab_pin.sym} 160 -130 0 0 {name=l4 lab=VLO}
+C {lab_pin.sym} 160 -130 0 0 {name=l4 lab=TAPN}
+C {sg13g2_pr/rppd.sym} 160 0 0 0 {name=RTBN w=10e-6 l=1.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -30 0 0 {name=l35 lab=TAPN}
+C {lab_pin.sym} 160 30 0 0 {name=l36 lab=VLO}
 T {followers} 400 -270 0 0 0.3 0.3 {}
 T {Nx=2: Vce is 0.15 V plus Vbe plus the LO swing, so it does not follow VDD. About 1.25 V at -20 C.} 400 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 -160 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 420 -190 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 380 -160 0 0 {name=l6 lab=LOP}
+C {lab_pin.sym} 380 -160 0 0 {name=l6 lab=TAPP}
 C {lab_pin.sym} 420 -130 0 0 {name=l7 lab=EP}
 C {lab_pin.sym} 420 -160 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 600 -160 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 620 -190 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 580 -160 0 0 {name=l10 lab=LON}
+C {lab_pin.sym} 580 -160 0 0 {name=l10 lab=TAPN}
 C {lab_pin.sym} 620 -130 0 0 {name=l11 lab=EN}
 C {lab_pin.sym} 620 -160 0 0 {name=l12 lab=VSS}
 T {follower sinks} 400 -60 0 0 0.3 0.3 {}

@@ -1,9 +1,11 @@
 * Micromixer top level
 
 * Estimated wire loads between the cells
+* The quad sits on the RF stage's top edge, tail stub on tail stub, so the tails between the two
+* extracted cells are a joint of a few um of Metal3.
 .subckt mixer_wires TAILP TAILN QBP QBN XP XN VSS
-xtailp TAILP VSS cparasitic C=20f
-xtailn TAILN VSS cparasitic C=20f
+xtailp TAILP VSS cparasitic C=2f
+xtailn TAILN VSS cparasitic C=2f
 xqbp QBP VSS cparasitic C=15f
 xqbn QBN VSS cparasitic C=15f
 xxp XP VSS cparasitic C=30f

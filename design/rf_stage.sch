@@ -10,25 +10,21 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {Nx=4: common base, same density as the bias replica} 100 -12 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RE1 w=10u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RE1 w=10u l=1.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 110 0 0 {name=l5 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 0 170 0 0 {name=l6 sig_type=std_logic lab=rf}
-T {about 28 ohm, equal to RE2: symmetric halves cancel the even-order terms} 100 128 0 0 0.3 0.3 {}
+T {about 50 ohm, equal to RE2: symmetric halves cancel the even-order terms, and Rin stays near 50 ohm at I0 = 0.6 mA} 100 128 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -600 140 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} -600 110 0 0 {name=l7 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} -600 170 0 0 {name=l8 sig_type=std_logic lab=rf}
 T {about 4 pF DC block, 13 ohm at 3.1 GHz} -500 128 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -600 340 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -600 310 0 0 {name=l9 sig_type=std_logic lab=rf}
-C {lab_pin.sym} -600 370 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {estimated wire load of the RF node} -500 328 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 270 0 1 {name=l11 sig_type=std_logic lab=rf}
 C {lab_pin.sym} -20 300 0 0 {name=l12 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 20 330 0 1 {name=l13 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 20 300 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {Nx=4 diode, translinear with Q1: I1*I2 = I0^2} 100 288 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RE2 w=10u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RE2 w=10u l=1.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 410 0 0 {name=l15 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 0 470 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {RE2 = RE3 = RE1} 100 428 0 0 0.3 0.3 {}
@@ -38,7 +34,7 @@ C {lab_pin.sym} 680 300 0 0 {name=l18 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 720 330 0 1 {name=l19 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 720 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {Nx=4 mirror of Q2} 800 288 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=RE3 w=10u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 440 0 0 {name=RE3 w=10u l=1.65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 410 0 0 {name=l21 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 700 470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 700 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}

@@ -1,0 +1,213 @@
+# Gilbert quad layout
+
+# Size the devices as in design/quad.sch
+set nx 2
+set dummy_nx $nx
+
+# Describe the kit's npn13G2 cell against its origin (the first emitter), in um
+set span [expr {($nx - 1) * 1.85}]
+set ring_left -3.15
+set ring_right [expr {3.15 + $span}]
+set ring_bottom -3.13
+set ring_top 3.58
+set ring_width 0.5
+set implant_left -3.35
+set implant_right [expr {3.35 + $span}]
+set implant_bottom -3.33
+set implant_top 3.78
+set collector_y [expr {$nx == 1 ? 1.21 : 1.24}]
+set base_y -1.14
+set base_end 0.975
+set emitter_y -0.0075
+set emitter_end 0.925
+set emitter_top 0.77
+
+# Lay neighbouring rings on top of each other
+set pitch_x [expr {$ring_right - $ring_left - $ring_width}]
+set pitch_y [expr {$ring_top - $ring_bottom - $ring_width}]
+set cell_width [expr {$implant_right - $implant_left + 3 * $pitch_x}]
+set cell_height [expr {$implant_top - $implant_bottom + 3 * $pitch_y}]
+set centre_x [expr {$cell_width / 2.0}]
+
+# Set the wiring
+set tail_offset 6.0
+set tail_width 2.0
+set inner_riser 2.6
+set outer_riser 3.4
+set riser_width 0.5
+set trunk_width 0.5
+set pin_depth 0.5
+set strap_left -1.2
+set strap_right -0.6
+
+proc at {value} {
+    return [format %.3fum $value]
+}
+
+proc area {x1 y1 x2 y2} {
+    box values [at [expr {min($x1, $x2)}]] [at [expr {min($y1, $y2)}]] \
+        [at [expr {max($x1, $x2)}]] [at [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layers x y {width 0.3} {height 0.3}} {
+    foreach layer $layers {
+        rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    }
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+proc device_x {column} {
+    return [expr {-$::implant_left + $column * $::pitch_x}]
+}
+
+proc device_y {row} {
+    return [expr {-$::implant_bottom + $row * $::pitch_y}]
+}
+
+proc riser_x {name distance} {
+    set side [expr {$::column_of($name) == 1 ? -1 : 1}]
+    return [expr {$::centre_x + $side * $distance}]
+}
+
+proc is_core {column row} {
+    return [expr {$column in {1 2} && $row in {1 2}}]
+}
+
+# Make the kit devices
+puts "quad: npn13G2 Nx = $nx, dummies Nx = $dummy_nx"
+set pcells [file join $env(PROJECT_ROOT) layout pcells.py]
+puts [exec $env(PYTHON_EXE) $pcells devices.gds quad_npn=npn13G2:Nx=$nx \
+    quad_dummy=npn13G2:Nx=$dummy_nx 2>@1]
+
+gds readonly true
+gds read devices.gds
+load quad
+
+# Place QA QB over QC QD inside a ring of dummies
+puts "quad: placing a 4 x 4 array"
+foreach {name column row} {QA 1 2 QB 2 2 QC 1 1 QD 2 1} {
+    set column_of($name) $column
+    set row_of($name) $row
+}
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 4} {incr column} {
+        set master [expr {[is_core $column $row] ? "quad_npn" : "quad_dummy"}]
+        box values 0 0 0 0
+        getcell $master child 0 0 parent [at [device_x $column]] [at [device_y $row]]
+    }
+}
+
+# Short every dummy terminal to a substrate contact on its ring
+puts "quad: tying the dummies"
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 4} {incr column} {
+        if {[is_core $column $row]} continue
+        set x [device_x $column]
+        set y [device_y $row]
+        set ring_y [expr {$y + $ring_bottom + $ring_width / 2.0}]
+        rect metal1 [expr {$x + $strap_left}] [expr {$ring_y - 0.15}] \
+            [expr {$x + $strap_right}] [expr {$y + $collector_y + 0.22}]
+        via psc [expr {$x + ($strap_left + $strap_right) / 2.0}] $ring_y
+        via via1 [expr {$x + $strap_right - 0.15}] [expr {$y + $emitter_y}]
+    }
+}
+
+# Join the emitters of each row and drop a Metal3 stub to the bottom edge
+puts "quad: wiring the tails"
+foreach {left right tail side index} {QA QB TAILP -1 3 QC QD TAILN 1 4} {
+    set y [expr {[device_y $row_of($left)] + $emitter_y}]
+    set left_x [device_x $column_of($left)]
+    set right_x [device_x $column_of($right)]
+    rect metal2 [expr {$left_x + $span + $emitter_end}] [expr {$y - 0.3}] \
+        [expr {$right_x - $emitter_end}] [expr {$y + 0.3}]
+
+    # Land the stub on the outer emitter at the point nearest to it, with a Metal3 jog where
+    # a short emitter does not reach under the stub
+    set stub_x [expr {$centre_x + $side * $tail_offset}]
+    set stub_left [expr {$stub_x - $tail_width / 2.0}]
+    set stub_right [expr {$stub_x + $tail_width / 2.0}]
+    set outer_x [expr {$side < 0 ? $left_x : $right_x}]
+    set via_x [expr {max($outer_x - $emitter_end + 0.25, min($stub_x, $outer_x + $span + $emitter_end - 0.25))}]
+    rect metal3 $stub_left 0 $stub_right [expr {$y + 0.7}]
+    rect metal3 [expr {min($stub_left, $via_x - 0.15)}] [expr {$y - 0.7}] \
+        [expr {max($stub_right, $via_x + 0.15)}] [expr {$y + 0.7}]
+    via via2 $via_x $y 0.3 1.4
+    pin $tail $index metal3 $stub_left 0 $stub_right $tail_width
+}
+
+# Run each base pair on a Metal2 trunk over the outer ring, out to the side edge
+puts "quad: wiring the bases"
+set exit_y [expr {([device_y 1] + [device_y 2]) / 2.0 + 0.2}]
+foreach {top bottom base side index} {QA QC QBP -1 1 QB QD QBN 1 2} {
+    set x [device_x $column_of($top)]
+    if {$side < 0} {
+        set trunk_x [expr {$x + $ring_left + $ring_width / 2.0}]
+        set end_x [expr {$x - $base_end}]
+        set edge 0
+    } else {
+        set trunk_x [expr {$x + $ring_right - $ring_width / 2.0}]
+        set end_x [expr {$x + $span + $base_end}]
+        set edge $cell_width
+    }
+    foreach name [list $top $bottom] {
+        set y [expr {[device_y $row_of($name)] + $base_y}]
+        rect metal1 [expr {$trunk_x + $side * 0.15}] [expr {$y - 0.15}] \
+            [expr {$end_x - $side * 0.15}] [expr {$y + 0.15}]
+        via via1 $trunk_x $y
+    }
+    rect metal2 [expr {$trunk_x - $trunk_width / 2.0}] \
+        [expr {[device_y $row_of($bottom)] + $base_y - 0.15}] \
+        [expr {$trunk_x + $trunk_width / 2.0}] [expr {[device_y $row_of($top)] + $base_y + 0.15}]
+    rect metal2 $edge [expr {$exit_y - $trunk_width / 2.0}] \
+        $trunk_x [expr {$exit_y + $trunk_width / 2.0}]
+    pin $base $index metal2 $edge [expr {$exit_y - $trunk_width / 2.0}] \
+        [expr {$edge - $side * $pin_depth}] [expr {$exit_y + $trunk_width / 2.0}]
+}
+
+# Cross the collectors between the rows. Each lower device rises on Metal3 near the centre line
+# to its own Metal4 track and joins the upper device of the other column, so XP and XN have
+# equal lengths and cross once, where the XP riser passes under the XN track. The risers keep
+# clear of the tail stubs at every Nx.
+puts "quad: wiring the collectors"
+set track_xn [expr {[device_y 1] + 2.66}]
+set track_xp [expr {[device_y 1] + 3.76}]
+foreach {bottom top net track index} [list QD QA XP $track_xp 5 QC QB XN $track_xn 6] {
+    set bottom_x [riser_x $bottom $inner_riser]
+    set top_x [riser_x $top $outer_riser]
+    set half [expr {$riser_width / 2.0}]
+
+    via {via1 via2} $bottom_x [expr {[device_y $row_of($bottom)] + $collector_y}] 0.4 0.4
+    rect metal3 [expr {$bottom_x - $half}] [expr {[device_y $row_of($bottom)] + $collector_y}] \
+        [expr {$bottom_x + $half}] $track
+    via via3 $bottom_x $track
+    rect metal4 [expr {min($bottom_x, $top_x) - $half}] [expr {$track - $half}] \
+        [expr {max($bottom_x, $top_x) + $half}] [expr {$track + $half}]
+    rect metal4 [expr {$top_x - $half}] [expr {$track - $half}] [expr {$top_x + $half}] $cell_height
+    via {via1 via2 via3} $top_x [expr {[device_y $row_of($top)] + $collector_y}] 0.4 0.4
+    pin $net $index metal4 [expr {$top_x - $half}] [expr {$cell_height - $pin_depth}] \
+        [expr {$top_x + $half}] $cell_height
+}
+
+# Label the substrate on the strap of the lower left dummy
+set x [device_x 0]
+set y [expr {[device_y 0] + $ring_bottom + $ring_width / 2.0}]
+pin VSS 7 metal1 [expr {$x + $strap_left}] [expr {$y + 0.2}] [expr {$x + $strap_right}] [expr {$y + 0.5}]
+
+# Write the cell. Magic warns that parent and child disagree on PSD wherever two rings overlap;
+# ignore it, because read-only cells go out with their own layers and the kit's deck passes them.
+select top cell
+puts "quad: [box values] um"
+gds write ../quad.gds
+puts "quad: wrote ../quad.gds"
+quit -noprompt

@@ -33,3 +33,15 @@ In the headroom bench of the sign-off run, the quad's largest Vbc reaches 0.76 V
 ## Low-gain overdrive beyond the quad's range
 
 In DC sweeps of if_tia alone, with 3 mA of extra one-sided current drawn from X in low gain (far past the point where Q6 cuts off), Q8 reached 1.42 to 1.45 V at slow_cold, because the low-gain feedback (218 ohm when this was run) pulls its Y node down. The quad cannot deliver that current, so no change was made. Up to the cut-off point Q8 stays at or below 1.21 V.
+
+## Low-gain IIP3 of the whole mixer under the limit
+
+The first circuit gave a low-gain IIP3 of -5.1 dBm at typ and -7.3 dBm at slow_cold in the two_tone bench (`signoff sim` at each corner), against the specification's -5 dBm, while the held-quad rf_iip3 row read +1.1 dBm. Two causes were found in scratch copies of the netlists at slow_cold, one change at a time. The tails follow the higher quad base at twice the LO rate (0.18 V peak to peak), and their capacitance draws 150 uA at 7.8 GHz against 390 uA of tail current, so the commutation depends on the tail current. No pair cut off at -35 dBm (the least pair current was 170 uA), but 1 fF tail loads gave -4.1 dBm, 40 fF gave -8.4 dBm, and 200 uA of extra DC through the quad alone gave -3.9 dBm, the same as I0 at 0.6 mA. With that fixed, the quad current alone reached +0.6 dBm and the whole mixer still only -3.5 dBm, because the IF pair amplifies the quad's sum products near 7.9 GHz into Y and the followers distort them into the 0.5 pF load. A 1 GHz low-pass between the quad and the IF stage recovered 1.4 dB, and 0.8 mA followers cost 0.8 dB. I0 is now 0.6 mA with 50 ohm emitter resistors, the followers take the LO at 0.7 of the port swing, the IF tail is 3.2 mA and the low-gain shunt RSH holds X. The two_tone bench now gives -0.8 dBm at typ, -1.1 dBm at slow_cold and -0.4 dBm at fast_hot.
+
+## Low-gain fold-back beyond -10 dBm
+
+In single-tone runs of the first circuit at typ, the low-gain conversion gain was -0.1 dB at -10 dBm, -8.8 dB at -6 dBm and -29.5 dB at -4 dBm, and the output recovered at -2 dBm with its phase turned. At -4 dBm Q5 carried no current while Q6 carried 1.5 mA of the 1.6 mA tail, and 1.0 mA of input current ran from YP through the feedback into XP, all of it through RL2P, so Y turned in phase with the input. Past that point the output falls at RL2·RL1/(RL1 + RL2 + RF), 172 ohm, faster than the 130 ohm transimpedance made it rise. In low gain a switched shunt RSH (380 ohm with its switch) now lies across X, so an overload current runs mostly into RSH, and the 3.2 mA tail covers the IF current up to about -4 dBm. A 60 ohm shunt stopped the fold-back alone but took the low-gain loop gain under 1, which the loop bench cannot measure. The compression_lg bench now gives a least step of -0.19 dB at typ, -0.14 dB at slow_cold and -0.16 dB at fast_hot, with the input P1dB at -10.1, -10.8 and -9.6 dBm.
+
+## Quad saturation under a -10 dBm tone (closed)
+
+After the two fixes above, the headroom bench gives a largest quad Vbc of 0.47 V in high gain and 0.36 V in low gain at slow_cold and -20 C, under the plan's 0.5 V rule. The LO tap lowers the base swing, RSH holds X in low gain, and RL1 drops 0.22 V in place of 0.25 V. At 0.25 V the high-gain figure was 0.51 V.
