@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, by hand calculation against the specification and the locked rows, and a second review added two more cases. Each case below is closed in the circuit or its bench, or is open with the part that will close it. Figures come from the schematic runs named in the last column (``signoff run signoff/micromixer.toml`` on commit fe32199 unless a scratch run is named), never from a layout.
+The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``make signoff`` on commit 1fda732, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -15,64 +15,109 @@ The plan was reviewed before the first circuit, by hand calculation against the 
    * - R1
      - Low-gain conversion gain at fast_hot fell under 0 dB, because the budget took R_T = R_F·T/(1+T) and left out the current fed forward through R_F, re, the follower into 500 ohm and Rin above 50 ohm.
      - blocker
-     - The feedback is sized from the exact closed-loop expression, written in the if_tia schematic. R_FH is 851 ohm and R_FH ∥ (R_FL + Ron) is 197 ohm, which centres low gain at 3.3 dB typ, 5.0 dB slow_cold and 1.1 dB fast_hot.
-     - conversion bench, row cg_lg at every corner. The crossings (rppd bcs with HBT wcs at 85 C, and the cold one) are later work.
+     - The feedback is sized from the exact closed-loop expression, written in the if_tia schematic. Low gain is 3.0 dB at typ, 4.5 dB at slow_cold and 1.2 dB at fast_hot.
+     - conversion bench, row cg_lg at every corner, and the passives crossings ss_res_bcs_hot (1.0 dB, the least) and ff_res_wcs_cold (4.8 dB, the most) in ``make crossings``
    * - R2
      - Q7 reached 1.56 V at slow_cold under a -10 dBm tone in high gain, when Q6 cuts off and the whole tail runs through RL2.
      - blocker
-     - RL1 and RL2 drop 0.25 V, RL2·I_tail is 0.50 V. The largest Vce is 1.35 V (Q7, slow_cold, -20 C).
+     - RL2 drops 0.25 V at its 1.6 mA share of the 3.2 mA tail. The largest Vce is 1.35 V (slow_cold, -20 C) and 1.37 V at the crossing ss_cold_high.
      - headroom bench, row vce_max, -20 and 85 C at every corner
    * - R3
      - A fast GAIN edge kicks Y through the switch's channel charge and takes Q7 over 1.5 V.
      - major
-     - A 6.4 kohm rppd in series with each switch gate gives 4.2 to 4.9 ns edges and a Y common-mode kick of -28 to +38 mV, in scratch transients of if_tia alone.
+     - A 6.4 kohm rppd in series with each switch gate gives 4.2 to 4.9 ns edges and a Y common-mode kick of -28 to +38 mV, in scratch transients of the first if_tia alone. The low-gain shunt's gate has its own 6.4 kohm.
      - headroom bench toggles GAIN both ways inside its window with the -10 dBm tone on, row vce_max
    * - R4
      - The noise bench could not hold the quad in one state, so the held gain was zero.
      - major
-     - lo_buffer brings the quad-base bias ends out as BQP and BQN. The noise bench holds them at VBQ ± 0.2 V, prints the tail split (2.1e5:1 or more) and gives no figure under 99:1.
-     - noise bench, row nf_hg at every corner. With ±0.05 V (a scratch copy) the split is 31:1 and the row is not measured.
+     - lo_buffer brings the quad-base bias ends out as BQP and BQN. The noise bench holds them at VBQ ± 0.2 V, prints the tail split (1.8e5:1 or more) and gives no figure under 99:1.
+     - noise bench, row nf_hg at every corner (8.9 to 10.0 dB). With ±0.05 V (a scratch copy of the first circuit) the split was 31:1 and the row was not measured.
    * - R5
      - A quarter-size replica does not exist, and an Nx = 1 replica at half the density set I0 to 0.22 mA.
      - major
-     - The replica is two Nx = 1 diodes at I0/4 with 4× the emitter resistors, at the density of Q1 and Q2. I0 is 389 to 416 uA over the corners.
+     - The replica is two Nx = 1 diodes at I0/4 with 4× the emitter resistors, at the density of Q1 and Q2. I0 is 581 to 622 uA over the corners.
      - headroom bench printing i0_ua at every corner and temperature, and rows s11 and cg_hg
    * - R6
      - High gain is the binding phase-margin case, and a switch on the Y side adds a pole.
      - major
-     - 20 fF across R_FH, 38 fF across R_FL, the switch on the X side. The loop gain is 2.2 to 3.2 in high gain and 3.5 to 5.0 in low gain, lower than the planned 4 to 5, so the margin is 110 deg or more.
-     - loop bench (Tian's method on the real netlist with the quad and IF load in place), rows pm_hg and pm_lg at every corner. The cold crossing is later work.
+     - About 100 fF across R_FH (raised from 20 fF, see the LO leakage below), 38 fF across R_FL, the switch on the X side. The loop gain at 1 MHz is 1.4 to 1.9 in both modes, so the margin is 127 deg or more.
+     - loop bench (Tian's method on the real netlist with the quad and IF load in place), rows pm_hg and pm_lg at every corner, and the cold crossing ff_res_wcs_cold (123 deg, the least)
    * - R7
      - The model needs a measured switching factor, since 2/π·0.9 misreads the transistors by up to 0.9 dB.
      - minor
-     - Not built yet. A scratch run of lo_buffer and quad gave k_LO of 0.980 to 0.987 over the corners.
-     - model bench, rows model_cg_hg and model_cg_lg (pending)
+     - Measured, not yet used. The quad configuration's switching bench gives k_LO of 0.966 to 0.981 on the extracted quad.
+     - row k_lo of signoff/quad.toml; the model bench, rows model_cg_hg and model_cg_lg (pending)
    * - R8
      - High-gain margin was under 1 dB at the hot crossing.
      - minor
-     - R_FH is 851 ohm and Q5 to Q8 are Nx = 6. High gain is 14.8 dB at fast_hot.
-     - conversion bench, row cg_hg, whose fast_hot value CI prints. The hot crossing is later work.
+     - R_FH is 900 ohm and Q5 to Q8 are Nx = 6. High gain is 14.3 dB at fast_hot and 13.3 dB at the crossing ss_res_bcs_hot.
+     - conversion bench, row cg_hg, and ``make crossings``
    * - R9
      - The class-AB mean current rises under a -10 dBm tone, so X falls and the quad's Vbc grows.
      - minor
-     - Load drops of 0.25 V. The headroom bench logs X and Y common mode and the quad's Vbc in each mode. The Vbc rule of 0.5 V is not met under a -10 dBm tone: 0.76 V in high gain and 0.57 V in low gain (slow_cold, -20 C), because X also carries the IF swing. This is open.
+     - RL1 drops 0.22 V, the LO reaches the quad at 0.7 of the port swing, and the low-gain shunt holds X. The largest Vbc is 0.46 V in high gain and 0.35 V in low gain (slow_cold, -20 C), under the 0.5 V rule. The first circuit gave 0.76 and 0.57 V.
      - headroom bench, printed figures quad_vbc_hg_v, quad_vbc_lg_v, x_common_*, y_common_*
    * - S1
      - The 4 pF DC block leaves the RF node open at the 10 MHz tone spacing, so Q1's second-order current mixes back and the RF stage alone misses -5 dBm of IIP3 at slow_cold.
      - major
-     - Held. The undegenerated stage gave -6.2 dBm at slow_cold. About 28 ohm in the emitters of Q1, Q2 and Q3, with 4× in the replica, gives +1.1 dBm at slow_cold, with Rin still 45.8 to 51.8 ohm at the three corners.
-     - own row rf_stage_iip3 (bench rf_iip3) at every corner. The failing case was run once on the undegenerated netlists, outside CI.
+     - Equal degeneration in the emitters of Q1, Q2 and Q3, now about 50 ohm at I0 = 0.6 mA, with 4× in the replica. The held-quad row that covered it read about 8 dB above the whole mixer (R15) and was removed.
+     - two_tone bench, row iip3_lg_transistors at every corner
    * - S2
      - The model's low-gain IIP3 would leave out the IF stage, whose own IIP3 is near +1 dBm referred to the RF input.
      - major
-     - Held. A scratch two-tone run of if_tia alone in low gain gave +0.3 dBm (typ) and +0.9 dBm (slow_cold) referred to the RF input. The model must take if_tia's signed third-order coefficient in each mode from a block run and apply it after the mixing.
-     - pending row model_if_third_order, then the model bench, row iip3_lg
+     - Held. The model must take if_tia's signed third-order coefficient in each mode from a block run and apply it after an image filter (R11).
+     - pending item model_if_third_order, then the model bench, row iip3_lg
+   * - R10
+     - Once the quad has its layout key, a fault planted in quad.sch no longer reaches any row.
+     - blocker
+     - The function fault is a slip in if_tia, which stays schematic: the high-gain feedback resistors taken to the wrong inputs (tests/faults/swapped_feedback.patch). It latches the stage and gives 8.1 dB at typ. The crossed collectors are now the layout fault, a patch to layout/quad.tcl (QC on XP, QD on XN).
+     - faults check of signoff/micromixer.toml (function_typ) and of signoff/quad.toml (lvs of the quad), both caught
+   * - R11
+     - The model would cube the commutated current before any filter and overstate the IF stage's third order by 7.8 dB.
+     - major
+     - Not built yet. The model takes an image filter ahead of the IF stage's cube.
+     - the model bench, row iip3_lg (pending)
+   * - R12
+     - The passives crossings paired resistors and HBTs at one temperature each, the opposite of the binding cases.
+     - major
+     - Each passives crossing runs at -20 and 85 C. Every row is met at all eight crossings.
+     - ``make crossings``, recorded in doc/crossings.md
+   * - R13
+     - The drawn blocks' own benches stood ideal sources in for their neighbours.
+     - major
+     - Each block configuration drives the drawn block from its real neighbours, listed with ``layout = ""``. signoff fails every row of kind analog whose bench holds such a neighbour, so both rows are open as 'tool:' items, and each row's ROW/schematic item, which simulates the extracted block among its neighbours, holds the limit in their place.
+     - rows s11_drawn of signoff/rf_stage.toml (-13.5 dB at worst) and k_lo of signoff/quad.toml (0.966 at worst)
+   * - R14
+     - k_LO had two definitions that differ by π/2.
+     - minor
+     - One definition, k_LO = (π/2)·I_IF/I_RF, in the switching bench.
+     - row k_lo of signoff/quad.toml; a tcltest case of the parameter script with an ideal square wave comes with the model
+   * - R15
+     - The whole mixer's low-gain IIP3 on transistors was -5.1 dBm at typ and -7.3 dBm at slow_cold, while the held-quad row read +1.1 dBm.
+     - blocker
+     - The tail capacitance draws a 7.8 GHz current comparable to the tail current, so the commutation follows the tail current, and the IF pair amplifies the quad's sum products into the followers. I0 is 0.6 mA, the LO is tapped at 0.7 of its swing, the IF tail is 3.2 mA and the drawn tails carry about 4 fF in the RF stage and 4 to 5 fF in the quad. The low-gain IIP3 is -0.7 dBm at typ, -1.0 dBm at slow_cold and -0.2 dBm at fast_hot, with IM3 slopes of 2.99 to 3.01.
+     - two_tone bench (whole mixer, LO running, -35 and -30 dBm per tone), row iip3_lg_transistors at every corner and at every crossing (-1.2 dBm at ss_res_bcs_cold, the least)
+   * - R16
+     - In low gain the IF output folded back beyond -10 dBm, to -29 dB of conversion gain at -4 dBm.
+     - major
+     - A switched 380 ohm shunt across X in low gain and the 3.2 mA tail. The least step is -0.19 dB in low gain and -0.29 dB in high gain. The input P1dB is -9.8 dBm in low gain and -14.9 dBm in high gain at typ.
+     - compression_lg and compression_hg benches, rows lg_monotonic and hg_monotonic at every corner
 
 Changes to the plan
 -------------------
 
-The RF stage has equal emitter degeneration (case S1). The replica resistors scale with it, and Rin at the three corners stays within 45.8 to 51.8 ohm, while the cold crossings reach 41 ohm. S11 is still -13.8 dB at worst.
+I0 is 0.6 mA with about 50 ohm in the emitters of Q1 to Q3, in place of 0.4 mA and 28 ohm, at the same Rin (case R15). S11 is -13.5 dB at worst.
+
+The LO followers take their drive from a tap of the 100 ohm termination (15 ohm and 35 ohm per side), at 0.7 of the port swing. A full swing moves the quad tails so far at twice the LO rate that their capacitance cost about 2 dB of low-gain IIP3.
+
+The IF stage's tail is 3.2 mA with RL2 at 156 ohm, so the pair covers the IF current of a large tone, and RL2 still drops 0.25 V. RL1 is 365 ohm, a 0.22 V drop at the quad's 0.6 mA. Power is 21.4 mW at typ, against the 22 mW limit, in place of the planned 16 mW.
+
+Low gain switches a second element as well as R_FL. A 380 ohm shunt, an hv pMOS switch with an rppd each side, lies across XP and XN in low gain only, so an overload current runs into it and the output compresses in place of folding back (case R16). Its gate has the same 6.4 kohm slowing resistor as the feedback switches. The specification's two switched feedback resistors are unchanged.
+
+The high-gain feedback capacitors are about 100 fF. The kit draws every npn13G2's area with a 10 % sigma whatever its size, so the mirror that sets the two tails mismatched by 22 % in one sample of the first circuit, and the quad turns that difference into LO at IF. The capacitors take the IF stage's response down about 8 dB at 3.9 GHz for 0.4 dB at 500 MHz.
+
+The RF node's estimated wire load is gone from rf_stage, and the tail loads in mixer.spice are 2 fF, because the extraction holds each cell's own wiring and the quad sits on the RF stage's top edge, tail stub on tail stub.
+
+The project keeps its own rows on Q1's least Vce (at least 0.3 V, 0.34 V at worst), the IF DC offset (within ±25 mV) and the LO leakage at IF (at most 20 mV) over the 8 mismatch samples, the low-gain IIP3 on transistors, and monotonic compression in both modes. signoff/micromixer.toml gives each limit's reason.
 
 NB is an RC-filtered copy of the IREF diode's gate (1.9 kohm and 2 pF), not the same net, because a schematic cannot tie two ports together. The filter also keeps noise on the IREF pin off the current sinks.
-
-The IF stage's loop gain is 2.2 to 5.0 rather than 4 to 5, because RL2's drop is held at 0.25 V (case R2). The phase margin is large for that reason, and the compensation capacitors cost some bandwidth but no flatness.

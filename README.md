@@ -10,32 +10,44 @@ A double-balanced downconversion mixer for a 3.1 to 4.8 GHz ultra-wideband recei
                               ▼               │                │
   RFIN ─┤├─► rf_stage ──TAILP,TAILN──► quad ──XP,XN──► if_tia ──► IFP,IFN
   (pad 80 fF)  Q1 CB, Q2/Q3 mirror,   4 × npn13G2      Cherry-Hooper TIA,    (1 kΩ ∥ 0.5 pF)
-               Q4 cascode, 28 Ω       Nx = 2           hv pMOS mode switches
-               in every emitter
+               Q4 cascode, 50 Ω       Nx = 2, drawn    hv pMOS mode switches,
+               in every emitter,      with dummies     low-gain shunt at X
+               drawn
                    ▲ VB1                   ▲ VBQ             ▲ NB, GAIN
   IREF ──► bias ───┴─────────────────────────┴─────────────────┘
 ```
 
 ## Results
 
-The table holds every row of the specification, from `signoff run signoff/micromixer.toml` on commit fe32199, with every block simulated from its schematic (no layout is drawn yet). Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The Vce row gives the worse of -20 and 85 C at each corner. The run ends SIGNOFF OPEN, because the model rows are not built yet.
+The table holds every row of the specification and the project's own rows, from `make signoff` on commit COMMIT. rf_stage and quad are simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics, in every row. signoff labels these rows "met on the schematic", because three of the five cells have no layout. Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The two Vce rows give the worse of -20 and 85 C at each corner. The mismatch rows give the worst of 8 fixed-seed samples at typ. The run ends SIGNOFF OPEN, because the model rows are not built yet.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| High-gain conversion gain, RF 4.0 GHz, IF 100 MHz | at least 12 dB | 16.55 | 17.93 | 14.79 | met |
-| High-gain conversion gain, 8 mismatch samples at typ | at least 12 dB | 15.91 (worst sample) | | | met |
-| Low-gain conversion gain | 0 to 6 dB | 3.26 | 4.98 | 1.11 | met |
-| High-gain DSB noise figure, estimate from .noise with the quad held | at most 12 dB (stretch 10) | 8.75 | 8.31 | 9.41 | met |
-| IF gain at 500 MHz less 50 MHz, high gain | within 3 dB | -0.09 | -0.10 | -0.09 | met |
-| IF gain at 500 MHz less 50 MHz, low gain | within 3 dB | -0.11 | -0.10 | -0.13 | met |
-| RF S11, worst from 3.1 to 4.8 GHz | at most -8 dB (stretch -12) | -14.47 | -14.90 | -13.84 | met |
-| Supply power, worse mode | at most 22 mW at typ | 16.18 | | | met |
-| Largest npn13G2 Vce, both modes, -20 and 85 C | at most 1.5 V | 1.32 | 1.35 | 1.36 | met |
-| IF loop phase margin, high gain | at least 50 deg | 122.5 | 121.1 | 125.6 | met |
-| IF loop phase margin, low gain | at least 50 deg | 113.5 | 110.2 | 118.3 | met |
+| High-gain conversion gain, RF 4.0 GHz, IF 100 MHz | at least 12 dB | 15.91 | 17.10 | 14.33 | met |
+| High-gain conversion gain, 8 mismatch samples | at least 12 dB | 15.64 | | | met |
+| Low-gain conversion gain | 0 to 6 dB | 3.03 | 4.51 | 1.19 | met |
+| High-gain DSB noise figure, estimate from .noise with the quad held | at most 12 dB (stretch 10) | 9.34 | 8.85 | 9.99 | met |
+| IF gain at 500 MHz less 50 MHz, high gain | within 3 dB | -0.41 | -0.54 | -0.31 | met |
+| IF gain at 500 MHz less 50 MHz, low gain | within 3 dB | -0.16 | -0.17 | -0.16 | met |
+| RF S11, worst from 3.1 to 4.8 GHz | at most -8 dB (stretch -12) | -14.08 | -14.47 | -13.52 | met |
+| Supply power, worse mode | at most 22 mW at typ | 21.36 | | | met |
+| Largest npn13G2 Vce, both modes | at most 1.5 V | 1.31 | 1.35 | 1.27 | met |
+| IF loop phase margin, high gain | at least 50 deg | 132.6 | 127.6 | 140.5 | met |
+| IF loop phase margin, low gain | at least 50 deg | 142.3 | 134.9 | 154.8 | met |
 | Low-gain IIP3 (model) | at least -5 dBm | | | | not built |
 | Model conversion gain against transistors, each mode | within 1 dB | | | | not built |
-| RF stage IIP3 into the held quad (own row) | at least -5 dBm | 5.51 | 1.09 | 6.24 | met |
+| Low-gain IIP3 on transistors, worse of -35 and -30 dBm per tone (own row) | at least -5 dBm | -0.70 | -1.04 | -0.20 | met |
+| Low-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.19 | -0.18 | -0.12 | met |
+| High-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.27 | -0.29 | -0.23 | met |
+| Q1's least Vce (own row) | at least 0.3 V | 0.62 | 0.34 | 0.90 | met |
+| Differential IF DC offset, 8 mismatch samples (own row) | within 25 mV | 15.32 | | | met |
+| LO leakage at IF, 8 mismatch samples (own row) | at most 20 mV | 15.05 | | | met |
+| RF S11 in signoff/rf_stage.toml (own row) | at most -8 dB | -14.08 | -14.47 | -13.52 | open (tool) |
+| Switching factor k_LO in signoff/quad.toml (own row) | at least 0.9 | 0.976 | 0.981 | 0.966 | open (tool) |
+
+The benches also print figures that no row holds. The input P1dB is -9.80, -10.37 and -9.19 dBm in low gain and -14.94, -15.09 and -14.57 dBm in high gain. The high-gain IIP3 on transistors is -4.91, -4.81 and -4.79 dBm. The two-tone IM3 slope is 2.99 to 3.03 in both modes. The quad's largest Vbc under a -10 dBm tone is 0.46 V in high gain and 0.35 V in low gain.
+
+The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open as 'tool:' items in signoff/pending, because signoff fails every row of kind analog whose bench holds a neighbour with no layout, and the neighbours stay schematic by design. Each row's own ROW/schematic item, which simulates the extracted block, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad, so both are caught. The eight crossings of process, supply, temperature and passives outside the three corners are in doc/crossings.md, where every row is met.
 
 ## Ports
 
@@ -48,11 +60,11 @@ The table holds every row of the specification, from `signoff run signoff/microm
 | IREF | input | about 1.05 V | 50 uA reference current sourced into the pin |
 | GAIN | input | VDD-domain CMOS | 1 selects high gain, 0 selects low gain |
 
-IFP rises when the quad draws more current from XP. Power is 16.2 mW at typ in either mode.
+IFP rises when the quad draws more current from XP. Power is 21.4 mW at typ in either mode.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem, Tcl 8.6 with tcltest, GNU make and patch, and the `signoff` command, which the project needs for its sign-off. `.ci/run` installs the Debian packages that are missing.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, default python3), Tcl 8.6 with tcltest, GNU make and patch, and the `signoff` command, which the project needs for its sign-off. `.ci/run` installs the Debian packages that are missing, and the klayout module from PyPI where no Python has it.
 
 Run the main job, the conversion bench at the typical corner, which prints the conversion gain of both modes, the IF flatness and the power:
 
@@ -62,15 +74,19 @@ Run the project's tests and the whole sign-off:
 
     make test
 
-`make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner. `make test` runs the tcltest cases in tests/ and then `signoff run` on signoff/micromixer.toml, and fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner. `make layout` draws rf_stage and quad into build/layout/ (Magic in batch, with the kit's KLayout PCells for the devices). `make test` draws the layouts, runs the tcltest cases in tests/ and then `signoff run` on every configuration in signoff/ (micromixer, quad, rf_stage), and fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+
+`make crossings` runs the shortest bench of each block at the eight crossings of crossings/crossings.toml and rewrites doc/crossings.md. It takes about 5 minutes on 8 cores, and CI never runs it.
 
 ## Project layout
 
 | Folder | Contents |
 |---|---|
-| design/ | xschem leaf cells and symbols, and mixer.spice, the hand-written top level with the estimated wire loads |
-| benches/ | ngspice decks: conversion, noise, s11, headroom, rf_iip3 |
-| scripts/ | Tcl: the loop bench (Tian's method on the real netlist) |
+| design/ | xschem leaf cells and symbols, and mixer.spice, the hand-written top level with the wire loads between the cells |
+| layout/ | Magic Tcl scripts of rf_stage and quad, and pcells.py, which writes the kit's PCells to a device GDS |
+| benches/ | ngspice decks: conversion, noise, s11, headroom, two_tone, compression_hg, compression_lg, switching |
+| scripts/ | Tcl: the loop bench (Tian's method on the real netlist) and the crossings table |
 | tests/ | tcltest cases, tests/cases/ (own inputs), tests/faults/ (planted faults) |
-| signoff/ | the configuration, the copied limits file and the pending list |
-| doc/ | design review table and design failure notes |
+| signoff/ | the configurations (micromixer, quad, rf_stage), the copied limits file and the pending list |
+| crossings/ | the crossings configuration, outside signoff/ so that CI never runs it |
+| doc/ | design review table, design failure notes and the crossings table |

@@ -26,9 +26,9 @@ In transients of if_tia alone, with 8.9 kohm in series with the switch gates the
 
 In transients of lo_buffer and quad, a 0.1 to 0.15 pF cap_cmim from each quad base to VSS, tried to trim the LO to ±0.2 V, made the followers slew-limit on the falling edge, since 0.6 mA into about 0.13 pF is slower than the LO's 5.4 V/ns. The shunt was removed. The LO reaches the quad at ±0.21 V per side at typ and ±0.22 V at slow_cold.
 
-## Quad saturation under a -10 dBm tone (open)
+## Quad saturation under a -10 dBm tone
 
-In the headroom bench of the sign-off run, the quad's largest Vbc reaches 0.76 V in high gain and 0.57 V in low gain under a -10 dBm tone at slow_cold and -20 C, against the plan's rule of 0.5 V. X falls by the class-AB rise of the mean current and also swings with the IF signal, which the plan's budget left out. Every Vce stays under 1.36 V and no row fails, so this is left for the corner work. Lowering VBQ toward VDD - 0.15 V, or a smaller RL1 drop, are the candidates.
+In the headroom bench of the first circuit's sign-off run (commit fe32199), the quad's largest Vbc reached 0.76 V in high gain and 0.57 V in low gain under a -10 dBm tone at slow_cold and -20 C, against the plan's rule of 0.5 V. X falls by the class-AB rise of the mean current and also swings with the IF signal, which the plan's budget left out. The fix came with the linearity redesign and is described under "Quad saturation under a -10 dBm tone (closed)".
 
 ## Low-gain overdrive beyond the quad's range
 
@@ -45,3 +45,16 @@ In single-tone runs of the first circuit at typ, the low-gain conversion gain wa
 ## Quad saturation under a -10 dBm tone (closed)
 
 After the two fixes above, the headroom bench gives a largest quad Vbc of 0.47 V in high gain and 0.36 V in low gain at slow_cold and -20 C, under the plan's 0.5 V rule. The LO tap lowers the base swing, RSH holds X in low gain, and RL1 drops 0.22 V in place of 0.25 V. At 0.25 V the high-gain figure was 0.51 V.
+
+## LO leakage at IF under mismatch
+
+In the conversion bench's 8 mismatch samples at typ (`signoff sim`, rf_stage and quad extracted), the LO leakage at the IF outputs reached 27.3 mV in high gain against the 20 mV limit, and 36.4 mV in the first circuit. The kit draws the area of every npn13G2 with a 10 % sigma whatever its Nx, so the Q2 and Q3 mirror split the two tails by 22 % in one sample of the first circuit (394 against 481 uA at the operating point), and the quad commutates that difference to the LO frequency. The high-gain IF stage passed 3.9 GHz at nearly its full transimpedance, because the Cherry-Hooper loop keeps it wide. The high-gain feedback capacitors were raised from 20 fF to about 100 fF (8 um square), which puts a pole near 1.8 GHz with RFH. The worst sample fell to 15.1 mV, and the 500 MHz droop grew from 0.13 to 0.41 dB at typ. A 10 um square gave 11.2 mV for a 0.74 dB droop.
+
+## Layout: notch, tail balance and via areas
+
+While the RF stage was drawn, the kit's KLayout deck flagged M1.b at a 0.175 um notch between Q2's widened base strip and its diode strap, and the two shapes were joined. A VB1 Metal1 bus run 0.2 um from Q4's collector gave TAILN 2.4 fF to VB1 against 0.7 fF on TAILP, so VB1 moved to a Metal2 bus under the resistors and the tails came out at 3.7 and 3.8 fF. In the quad, the first stacked collector vias had 0.3 um square pads, under the 0.144 um2 area of M2.d and M3.d, and now have 0.4 um pads. Magic places cuts on a fixed grid, so every via area is drawn at least 0.8 um wide (1.5 um for TopVia1).
+
+## Layout: a quad short at Nx = 4
+
+In a scratch copy with the quad at Nx = 4, the collector risers, placed from each device's centre, landed on the fixed tail stubs and shorted XN to TAILP. signoff's extraction of that layout ran for over 15 minutes of CPU with no output, while Magic alone warned that the ports XN and TAILP were shorted. The risers are now placed from the array's centre line, at 2.6 and 3.4 um, so they stay clear of the stubs for any Nx.
+
