@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``make signoff`` on commit 1fda732, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics.
+The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 48d607a, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics.
 
 .. list-table::
    :header-rows: 1

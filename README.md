@@ -19,7 +19,7 @@ A double-balanced downconversion mixer for a 3.1 to 4.8 GHz ultra-wideband recei
 
 ## Results
 
-The table holds every row of the specification and the project's own rows, from `make signoff` on commit COMMIT. rf_stage and quad are simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics, in every row. signoff labels these rows "met on the schematic", because three of the five cells have no layout. Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The two Vce rows give the worse of -20 and 85 C at each corner. The mismatch rows give the worst of 8 fixed-seed samples at typ. The run ends SIGNOFF OPEN, because the model rows are not built yet.
+The table holds every row of the specification and the project's own rows, from `.ci/run` (which runs `make test`) on a clean clone of commit 48d607a. rf_stage and quad are simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics, in every row. signoff labels these rows "met on the schematic", because three of the five cells have no layout. Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The two Vce rows give the worse of -20 and 85 C at each corner. The mismatch rows give the worst of 8 fixed-seed samples at typ. The run ends SIGNOFF OPEN, because the model rows are not built yet.
 
 | Row | Limit | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
