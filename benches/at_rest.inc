@@ -1,24 +1,5 @@
-* Mixer ports at rest: supply, reference, terminated LO and the IF load
+* Mixer ports at rest: LO held, high gain unless the deck alters it
 
 .param gain_level=1
-
-* Supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 10meg
-
-* RF port behind its 50 ohm source and pad
-rrf rf_s rfin 50
-cpad rfin 0 80f
-
-* LO port held, 100 ohm differential through DC blocks
 .param lo_emf=0
-.include lo_port.inc
-
-* Gain select and the IF load of the next stage
-vgain gain_s 0 {gain_level*vdd}
-rgain gain_s gain 200
-rload ifp ifn 1k
-cload ifp ifn 0.5p
-
-xdut vdd 0 rfin lop lon ifp ifn iref gain mixer
+.include ports.inc

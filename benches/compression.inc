@@ -4,28 +4,11 @@
 .param lo_emf=0.8944
 .options method=gear reltol=1e-4 maxord=2
 
-* Supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 10meg
-
-* RF source, one tone at 4.0 GHz, 50 ohm and pad
+* RF source, one tone at 4.0 GHz
 vrf rf_s 0 dc 0 sin(0 {rf_emf} 4.0g)
-rrf rf_s rfin 50
-cpad rfin 0 80f
 
-* LO source, 0 dBm into 100 ohm differential, through DC blocks
-.include lo_port.inc
-
-* Gain select from a CMOS driver
-vgain gain_s 0 {gain_level*vdd}
-rgain gain_s gain 200
-
-* IF load of the next stage
-rload ifp ifn 1k
-cload ifp ifn 0.5p
-
-xdut vdd 0 rfin lop lon ifp ifn iref gain mixer
+* Ports, LO at 0 dBm into 100 ohm differential
+.include ports.inc
 
 .control
 save v(ifp) v(ifn)

@@ -5,30 +5,13 @@
 .param rf_emf=6.3246m
 .param lo_emf=0.8944
 
-* Supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 10meg
-
-* RF source, three tones at -40 dBm available, 50 ohm and pad
+* RF source, three tones at -40 dBm available
 vrf1 rf1 0 dc 0 sin(0 {rf_emf} 3.95g)
 vrf2 rf2 rf1 dc 0 sin(0 {rf_emf} 4.0g)
-vrf3 rf3 rf2 dc 0 sin(0 {rf_emf} 4.4g)
-rrf rf3 rfin 50
-cpad rfin 0 80f
+vrf3 rf_s rf2 dc 0 sin(0 {rf_emf} 4.4g)
 
-* LO source, 0 dBm into 100 ohm differential, through DC blocks
-.include lo_port.inc
-
-* Gain select from a CMOS driver
-vgain gain_s 0 {gain_level*vdd}
-rgain gain_s gain 200
-
-* IF load of the next stage
-rload ifp ifn 1k
-cload ifp ifn 0.5p
-
-xdut vdd 0 rfin lop lon ifp ifn iref gain mixer
+* Ports, LO at 0 dBm into 100 ohm differential
+.include ports.inc
 
 .control
 save v(ifp) v(ifn) i(vdd) v(vdd)

@@ -8,29 +8,12 @@
 * Run at reltol 1e-5: at 1e-4 the IM3 products at -35 dBm move by 1 dB with the time step
 .options method=gear reltol=1e-5 maxord=2
 
-* Supply and reference
-vdd vdd 0 {vdd}
-iref 0 iref 50u
-rref iref 0 10meg
-
-* Two RF tones 10 MHz apart, 50 ohm and pad
+* Two RF tones 10 MHz apart
 vrf1 rf1 0 dc 0 sin(0 {tone_emf} 4.0g)
-vrf2 rf2 rf1 dc 0 sin(0 {tone_emf} 4.01g)
-rrf rf2 rfin 50
-cpad rfin 0 80f
+vrf2 rf_s rf1 dc 0 sin(0 {tone_emf} 4.01g)
 
-* LO source, 0 dBm into 100 ohm differential, through DC blocks
-.include lo_port.inc
-
-* Gain select from a CMOS driver
-vgain gain_s 0 {gain_level*vdd}
-rgain gain_s gain 200
-
-* IF load of the next stage
-rload ifp ifn 1k
-cload ifp ifn 0.5p
-
-xdut vdd 0 rfin lop lon ifp ifn iref gain mixer
+* Ports, LO at 0 dBm into 100 ohm differential
+.include ports.inc
 
 .control
 save v(ifp) v(ifn)
