@@ -1,6 +1,7 @@
 * High-gain noise figure estimate, quad held
 .include ../design/mixer.spice
 
+.param gain_level=1
 .param hold=0.2
 .param iq_p=0.4m
 .param iq_n=0.4m
@@ -32,7 +33,7 @@ bsense iout 0 v=1k*(i(vsense_p)-i(vsense_n))
 * IF stage alone, drawing the quad's DC currents
 xbias_if vdd 0 iref_if vb1_if vbq_if vlo_if nb_if bias
 xif vdd 0 xp xn gain nb_if ifp ifn if_tia
-vgain gain 0 {vdd}
+vgain gain 0 {gain_level*vdd}
 iq_p xp 0 dc {iq_p} ac 0.5
 iq_n xn 0 dc {iq_n} ac 0.5 180
 cwire_p xp 0 30f

@@ -1,0 +1,129 @@
+// Micromixer real-number model
+
+`timescale 1ps / 1fs
+
+module micromixer #(
+  parameter bit ADD_NOISE = 1,
+  parameter int NOISE_SEED = 1,
+  parameter real STEP = 1.0e-12,
+
+  parameter real G1_HG = micromixer_params::G1_HG,
+  parameter real G3_HG = micromixer_params::G3_HG,
+  parameter real K_LO_HG = micromixer_params::K_LO_HG,
+  parameter real R_T_HG = micromixer_params::R_T_HG,
+  parameter real B3_HG = micromixer_params::B3_HG,
+  parameter real F_IF_HG = micromixer_params::F_IF_HG,
+  parameter real VCM_IF_HG = micromixer_params::VCM_IF_HG,
+  parameter real NF_DSB_HG = micromixer_params::NF_DSB_HG,
+
+  parameter real G1_LG = micromixer_params::G1_LG,
+  parameter real G3_LG = micromixer_params::G3_LG,
+  parameter real K_LO_LG = micromixer_params::K_LO_LG,
+  parameter real R_T_LG = micromixer_params::R_T_LG,
+  parameter real B3_LG = micromixer_params::B3_LG,
+  parameter real F_IF_LG = micromixer_params::F_IF_LG,
+  parameter real VCM_IF_LG = micromixer_params::VCM_IF_LG,
+  parameter real NF_DSB_LG = micromixer_params::NF_DSB_LG
+) (
+  input real rf,
+  input real lo,
+  input logic gain,
+  output real if_p,
+  output real if_n
+);
+
+  localparam real PI = 3.14159265358979324;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real F_IMAGE = 1.5e9;
+
+  // Select the mode's parameters
+  real g1, g3, k_lo, r_t, b3, f_if, vcm_if, nf_dsb;
+
+  assign g1 = gain ? G1_HG : G1_LG;
+  assign g3 = gain ? G3_HG : G3_LG;
+  assign k_lo = gain ? K_LO_HG : K_LO_LG;
+  assign r_t = gain ? R_T_HG : R_T_LG;
+  assign b3 = gain ? B3_HG : B3_LG;
+  assign f_if = gain ? F_IF_HG : F_IF_LG;
+  assign vcm_if = gain ? VCM_IF_HG : VCM_IF_LG;
+  assign nf_dsb = gain ? NF_DSB_HG : NF_DSB_LG;
+
+  // Size the input noise from the DSB figure
+  // Commutation scales the signal by 2/pi but keeps the density of white noise, hence 8/pi^2.
+  // The source's own noise is taken out, since rf carries none.
+  real noise_density, noise_sigma, pole;
+
+  assign noise_density = (10.0 ** (nf_dsb / 10.0) * 8.0 / PI ** 2 - 1.0) * BOLTZMANN * 290.0 * 50.0;
+  assign noise_sigma = $sqrt((noise_density > 0.0 ? noise_density : 0.0) / (2.0 * STEP));
+  assign pole = 1.0 - $exp(-2.0 * PI * f_if * STEP);
+
+  // Design the image filter, Butterworth, bilinear with the corner prewarped
+  localparam real WARP = $tan(PI * F_IMAGE * STEP);
+  localparam real NORM = 1.0 / (1.0 + $sqrt(2.0) * WARP + WARP ** 2);
+  localparam real B0 = WARP ** 2 * NORM;
+  localparam real B1 = 2.0 * B0;
+  localparam real B2 = B0;
+  localparam real A1 = 2.0 * (WARP ** 2 - 1.0) * NORM;
+  localparam real A2 = (1.0 - $sqrt(2.0) * WARP + WARP ** 2) * NORM;
+
+  real v, noise, spare, radius, angle, i_rf;
+  real lo_last, fraction, commutation, i_mix;
+  real i_if, z1, z2, v_static, v_if;
+  bit spare_ready;
+  integer seed;
+
+  initial begin
+    seed = NOISE_SEED;
+    spare_ready = 0;
+    noise = 0.0;
+    lo_last = 0.0;
+    z1 = 0.0;
+    z2 = 0.0;
+    v_if = 0.0;
+    if_p = vcm_if;
+    if_n = vcm_if;
+
+    forever begin
+      #(STEP * 1.0e12);
+
+      // Draw the input noise, two samples per Box-Muller pair
+      if (ADD_NOISE && spare_ready) begin
+        noise = spare;
+        spare_ready = 0;
+      end else if (ADD_NOISE) begin
+        radius = $sqrt(-2.0 * $ln(($unsigned($random(seed)) + 0.5) / 4294967296.0));
+        angle = 2.0 * PI * ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+        noise = radius * $cos(angle);
+        spare = radius * $sin(angle);
+        spare_ready = 1;
+      end
+
+      // Apply the RF stage
+      v = rf + noise_sigma * noise;
+      i_rf = g1 * v + g3 * v ** 3;
+
+      // Commutate, with the LO edge placed inside the step by linear interpolation
+      // A square wave sampled on the step repeats every 10 ns and puts spurs on the IM3 products.
+      if ((lo >= 0.0) != (lo_last >= 0.0)) begin
+        fraction = lo_last / (lo_last - lo);
+        commutation = (lo >= 0.0) ? 1.0 - 2.0 * fraction : 2.0 * fraction - 1.0;
+      end else begin
+        commutation = (lo >= 0.0) ? 1.0 : -1.0;
+      end
+      lo_last = lo;
+      i_mix = k_lo * commutation * i_rf;
+
+      // Filter out the products near LO + RF before the IF stage's cube
+      i_if = B0 * i_mix + z1;
+      z1 = B1 * i_mix - A1 * i_if + z2;
+      z2 = B2 * i_mix - A2 * i_if;
+
+      // Apply the IF stage and its pole
+      v_static = r_t * (i_if + b3 * i_if ** 3);
+      v_if = v_if + pole * (v_static - v_if);
+      if_p = vcm_if + v_if / 2.0;
+      if_n = vcm_if - v_if / 2.0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,464 @@
+# Real-number model parameters and check
+
+source [file join [file dirname [file normalize [info script]]] rffit.tcl]
+
+proc progress {message} {
+    puts "model: $message"
+    flush stdout
+}
+
+# Stop the runs still going, if any have been started, then report
+proc fail {message} {
+    if {[llength [info commands jobs::stop]]} {
+        jobs::stop
+    }
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set root [pwd]
+set folder [file normalize $::env(SIGNOFF_DIR)]
+set corner $::env(SIGNOFF_CORNER)
+set benches [file join $root benches]
+set modes {hg 1 lg 0}
+set backoffs {35 30}
+set results {}
+
+# Available volts of a tone at this power in dBm
+proc available {power} {
+    expr {sqrt(2.0 * 50.0 * 1e-3 * 10 ** ($power / 10.0))}
+}
+
+proc record {name value} {
+    dict set ::results $name $value
+}
+
+proc result {name} {
+    if {![dict exists $::results $name]} {
+        fail "no result $name"
+    }
+    dict get $::results $name
+}
+
+# ngspice runs, at most three at once, each in a folder of its own
+namespace eval jobs {
+    variable limit 3
+    variable queue {}
+    variable running {}
+    variable serial 0
+    variable finished 0
+}
+
+# Queue a deck, given as text, with the command to run on its folder when it ends well
+# Runs start only when a run ends or the script waits, so that what a callback queues is started by priority.
+proc jobs::submit {name priority deck callback} {
+    variable queue
+    variable serial
+    set directory [file join $::folder $name]
+    file mkdir $directory
+    set channel [open [file join $directory run.sp] w]
+    puts $channel $deck
+    close $channel
+    lappend queue [list $priority [incr serial] $name $callback]
+}
+
+proc jobs::dispatch {} {
+    variable limit
+    variable queue
+    variable running
+    variable finished
+    while {[dict size $running] < $limit && [llength $queue]} {
+        set queue [lsort -index 0 -integer [lsort -index 1 -integer $queue]]
+        lassign [lindex $queue 0] priority serial name callback
+        set queue [lrange $queue 1 end]
+        set directory [file join $::folder $name]
+        set command "cd '$directory' && exec stdbuf -oL ngspice -b run.sp 2>&1"
+        set channel [open |[list sh -c $command] r]
+        fconfigure $channel -blocking 0
+        set log [open [file join $directory run.log] w]
+        fileevent $channel readable [list jobs::collect $channel]
+        dict set running $channel [list $name $callback $log]
+        ::progress "running $name"
+    }
+    if {![dict size $running] && ![llength $queue]} {
+        set finished 1
+    }
+}
+
+# Copy a run's output to its log; at its end check the log and hand the folder to its command
+proc jobs::collect {channel} {
+    variable running
+    lassign [dict get $running $channel] name callback log
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $log
+    dict unset running $channel
+    fconfigure $channel -blocking 1
+    set directory [file join $::folder $name]
+    set status [catch {close $channel}]
+    if {[catch {rffit::log_figures [file join $directory run.log] {}} message]} {
+        ::fail "$name: $message"
+    }
+    if {$status} {
+        ::fail "$name: ngspice exited abnormally, see $directory/run.log"
+    }
+    if {[catch {{*}$callback $directory} message]} {
+        ::fail "$name: $message"
+    }
+    dispatch
+}
+
+proc jobs::wait {} {
+    variable finished
+    dispatch
+    if {!$finished} {
+        vwait jobs::finished
+    }
+}
+
+# End the runs still going, by their own process ids
+proc jobs::stop {} {
+    variable running
+    foreach channel [dict keys $running] {
+        foreach id [pid $channel] {
+            catch {exec kill $id}
+        }
+    }
+    set running {}
+}
+
+# Read a deck of the project and complete it for this corner
+proc deck {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    rffit::complete_deck $text [file dirname $path] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)
+}
+
+proc set_params {text values} {
+    foreach {name value} $values {
+        set text [rffit::set_param $text $name $value]
+    }
+    return $text
+}
+
+# Keep only the low-gain mode of the whole mixer's two-tone deck
+proc low_gain_only {text} {
+    if {[regsub -all -line {^foreach level 1 0$} $text {foreach level 0} text] != 1} {
+        error "the two-tone deck has no single line 'foreach level 1 0'"
+    }
+    set lines {}
+    set dropped 0
+    foreach line [split $text \n] {
+        if {[string match *im3_slope_hg* $line]} {
+            incr dropped
+            continue
+        }
+        lappend lines $line
+    }
+    if {$dropped != 2} {
+        error "the two-tone deck has $dropped lines on im3_slope_hg, not two"
+    }
+    join $lines \n
+}
+
+# Four phasors of a two-tone window: both tones, then the lower and upper IM3 products
+proc tone_phasors {times values} {
+    set phasors {}
+    foreach frequency {100e6 110e6 90e6 120e6} {
+        lappend phasors [rffit::phasor $times $values $frequency]
+    }
+    return $phasors
+}
+
+proc decibels {ratio} {
+    expr {20.0 * log10($ratio)}
+}
+
+# Operating point: X level, quad currents and IF common mode of each mode
+proc operating_point_done {directory} {
+    set units {x_level v x_error mv iq_p a iq_n a vcm_if v}
+    set names {}
+    foreach {mode level} $::modes {
+        foreach {name unit} $units {
+            lappend names ${name}_${mode}_$unit
+        }
+    }
+    set figures [rffit::log_figures [file join $directory run.log] $names]
+    foreach {mode level} $::modes {
+        foreach {name unit} $units {
+            record ${name}_$mode [dict get $figures ${name}_${mode}_$unit]
+        }
+        if {abs([result x_error_$mode]) > 1.0} {
+            error "$mode: the IF stage's input sits [result x_error_$mode] mV off the held level"
+        }
+        progress [format "%s: X held at %.4f V, quad %.1f and %.1f uA, IF common mode %.4f V" $mode \
+            [result x_level_$mode] [expr {[result iq_p_$mode] * 1e6}] [expr {[result iq_n_$mode] * 1e6}] \
+            [result vcm_if_$mode]]
+        front_end_submit $mode $level
+    }
+    mixer_submit
+}
+
+# Front end and IF stage runs of one mode
+# The two-tone runs and their playbacks into the IF stage take longest, so they are queued ahead of the rest.
+proc front_end_submit {mode level} {
+    set x_level [result x_level_$mode]
+    set currents [list gain_level $level iq_p [result iq_p_$mode] iq_n [result iq_n_$mode]]
+    foreach backoff $::backoffs {
+        set emf [expr {2.0 * [available -$backoff]}]
+        jobs::submit front_${mode}_m$backoff 0 \
+            [set_params [deck [file join $::benches model front_two_tone.sp]] [list x_level $x_level tone_emf $emf]] \
+            [list front_two_tone_done $mode $backoff]
+    }
+    set emf [expr {2.0 * [available -40]}]
+    jobs::submit front_tone_$mode 1 \
+        [set_params [deck [file join $::benches model front_tone.sp]] [list x_level $x_level rf_emf $emf]] \
+        [list front_tone_done $mode]
+    jobs::submit if_ac_$mode 1 [set_params [deck [file join $::benches model if_ac.sp]] $currents] \
+        [list if_ac_done $mode]
+}
+
+# Take G1 from the tail current and K_LO from the output current over it, at -40 dBm
+proc front_tone_done {mode directory} {
+    lassign [rffit::read_wrdata [file join $directory front_tone.txt] 4 1000] times tail - out
+    set rf [rffit::magnitude [rffit::phasor $times $tail 4.0e9]]
+    set if [rffit::magnitude [rffit::phasor $times $out 100e6]]
+    record G1_$mode [expr {$rf / [available -40]}]
+    record K_LO_$mode [rffit::switching_factor $if $rf]
+    progress [format "%s: tail current %.2f uA at 4.0 GHz, IF current %.2f uA, G1 %.4g S, K_LO %.4f" \
+        $mode [expr {$rf * 1e6}] [expr {$if * 1e6}] [result G1_$mode] [result K_LO_$mode]]
+}
+
+# Front end two-tone level: fit its cubic once both levels are in, and drive the IF stage with its current
+proc front_two_tone_done {mode backoff directory} {
+    lassign [rffit::read_wrdata [file join $directory front_two_tone.txt] 4 1000] times quad_p - quad_n
+    set difference {}
+    foreach positive $quad_p negative $quad_n {
+        lappend difference [expr {$positive - $negative}]
+    }
+    lassign [rffit::window $times $difference 30e-9] window_times window_values
+    set phasors [tone_phasors $window_times $window_values]
+    record front_${mode}_m$backoff [linsert $phasors 0 [available -$backoff]]
+    lassign $phasors near far low high
+    set tone [expr {([rffit::magnitude $near] + [rffit::magnitude $far]) / 2.0}]
+    set product [expr {([rffit::magnitude $low] + [rffit::magnitude $high]) / 2.0}]
+    progress [format "%s: front end at -%d dBm per tone, IF current %.2f uA, IM3 %.1f dBc" \
+        $mode $backoff [expr {$tone * 1e6}] [decibels [expr {$product / $tone}]]]
+
+    # Play the recording back into the IF stage, and drive it with pure tones of the same size
+    set text [set_params [deck [file join $::benches model if_playback.sp]] [list gain_level [dict get $::modes $mode]]]
+    set text [rffit::set_pwl $text iquad_p $times $quad_p]
+    set text [rffit::set_pwl $text iquad_n $times $quad_n]
+    jobs::submit playback_${mode}_m$backoff 0 $text [list playback_done $mode $backoff $phasors]
+    set currents [list gain_level [dict get $::modes $mode] iq_p [result iq_p_$mode] iq_n [result iq_n_$mode] \
+        tone_amp $tone]
+    jobs::submit if_${mode}_m$backoff 2 [set_params [deck [file join $::benches model if_two_tone.sp]] $currents] \
+        [list if_two_tone_done $mode $backoff $tone]
+
+    set levels {}
+    foreach level $::backoffs {
+        if {![dict exists $::results front_${mode}_m$level]} {
+            return
+        }
+        lappend levels [result front_${mode}_m$level]
+    }
+    lassign [rffit::cubic_fit $levels] a1 a3 intercept
+    record front_ratio_$mode [expr {$a3 / $a1}]
+    record front_iip3_$mode [rffit::dbm $intercept]
+}
+
+# R_T at 10 MHz and the IF stage's -3 dB point
+proc if_ac_done {mode directory} {
+    lassign [rffit::read_wrdata [file join $directory if_low.txt] 3 1] frequency real imag
+    record R_T_$mode [expr {hypot([lindex $real 0], [lindex $imag 0])}]
+    lassign [rffit::read_wrdata [file join $directory if_sweep.txt] 3 100] frequencies reals imags
+    set magnitudes {}
+    foreach real $reals imag $imags {
+        lappend magnitudes [expr {hypot($real, $imag)}]
+    }
+    record F_IF_$mode [rffit::corner $frequencies $magnitudes [result R_T_$mode]]
+    progress [format "%s: R_T %.2f ohm, -3 dB at %.3f GHz" $mode [result R_T_$mode] [expr {[result F_IF_$mode] / 1e9}]]
+}
+
+# IF stage under the quad's own current; with both levels in, fit B3
+proc playback_done {mode backoff inputs directory} {
+    lassign [rffit::read_wrdata [file join $directory if_playback.txt] 2 1000] times values
+    set outputs [tone_phasors $times $values]
+    record playback_${mode}_m$backoff [list $inputs $outputs]
+    lassign $outputs near far low high
+    set tone [expr {([rffit::magnitude $near] + [rffit::magnitude $far]) / 2.0}]
+    set product [expr {([rffit::magnitude $low] + [rffit::magnitude $high]) / 2.0}]
+    progress [format "%s: IF stage on the quad's current at -%d dBm, IF %.2f mV, IM3 %.1f dBc" \
+        $mode $backoff [expr {$tone * 1e3}] [decibels [expr {$product / $tone}]]]
+    set levels {}
+    foreach level $::backoffs {
+        if {![dict exists $::results playback_${mode}_m$level]} {
+            return
+        }
+        lappend levels [result playback_${mode}_m$level]
+    }
+    lassign [rffit::playback_fit $levels] b3 each
+    record B3_$mode $b3
+    foreach level $::backoffs value $each {
+        record b3_${mode}_m$level $value
+    }
+}
+
+# IF stage on pure tones; kept as a figure, to show what the LO harmonics in the quad's current add
+proc if_two_tone_done {mode backoff current directory} {
+    lassign [rffit::read_wrdata [file join $directory if_two_tone.txt] 2 1000] times values
+    set phasors [tone_phasors $times $values]
+    record if_${mode}_m$backoff [linsert $phasors 0 $current]
+    lassign $phasors near far low high
+    set tone [expr {([rffit::magnitude $near] + [rffit::magnitude $far]) / 2.0}]
+    set product [expr {([rffit::magnitude $low] + [rffit::magnitude $high]) / 2.0}]
+    progress [format "%s: IF stage on pure tones at the -%d dBm current, IF %.2f mV, IM3 %.1f dBc" \
+        $mode $backoff [expr {$tone * 1e3}] [decibels [expr {$product / $tone}]]]
+    set levels {}
+    foreach level $::backoffs {
+        if {![dict exists $::results if_${mode}_m$level]} {
+            return
+        }
+        lappend levels [result if_${mode}_m$level]
+    }
+    lassign [rffit::cubic_fit $levels] a1 a3 intercept
+    record b3_pure_$mode [expr {$a3 / $a1}]
+}
+
+# Noise figure, the worse switching state
+proc noise_done {mode directory} {
+    set figures [rffit::log_figures [file join $directory run.log] {nf_dsb_state1 nf_dsb_state2 tail_split}]
+    if {[dict get $figures tail_split] < 99} {
+        error "$mode: the quad is not held, tail split [dict get $figures tail_split] under 99:1"
+    }
+    lassign [rffit::worse [dict get $figures nf_dsb_state1] [dict get $figures nf_dsb_state2] higher] figure state
+    record NF_DSB_$mode $figure
+    record tail_split_$mode [dict get $figures tail_split]
+    progress [format "%s: DSB noise figure %.2f dB, switching state %d" $mode $figure $state]
+}
+
+# Whole mixer and noise runs, after the block runs that the operating point starts
+proc mixer_submit {} {
+    jobs::submit two_tone_lg 2 [low_gain_only [deck [file join $::benches two_tone.sp]]] two_tone_done
+    jobs::submit conversion 2 [deck [file join $::benches conversion.sp]] conversion_done
+    foreach {mode level} $::modes {
+        jobs::submit noise_$mode 2 [set_params [deck [file join $::benches noise.sp]] [list gain_level $level]] \
+            [list noise_done $mode]
+    }
+}
+
+proc conversion_done {directory} {
+    foreach {name value} [rffit::log_figures [file join $directory run.log] {cg_hg_db cg_lg_db}] {
+        record transistors_$name $value
+    }
+}
+
+proc two_tone_done {directory} {
+    set names {iip3_lg_m35_dbm iip3_lg_m30_dbm im3_slope_lg iip3_lg_dbm}
+    foreach {name value} [rffit::log_figures [file join $directory run.log] $names] {
+        record transistors_$name $value
+    }
+}
+
+# Block runs first, then the whole-mixer runs that the model is compared with
+progress "corner $corner in $folder"
+if {[catch {
+    jobs::submit operating_point 0 [deck [file join $benches model operating_point.sp]] operating_point_done
+} message]} {
+    fail $message
+}
+jobs::wait
+
+# Gather the parameters
+set values {}
+foreach {mode level} $modes {
+    set suffix [string toupper $mode]
+    dict set values G1_$suffix [result G1_$mode]
+    dict set values G3_$suffix [expr {[result G1_$mode] * [result front_ratio_$mode]}]
+    foreach name {K_LO R_T B3 F_IF NF_DSB} {
+        dict set values ${name}_$suffix [result ${name}_$mode]
+    }
+    dict set values VCM_IF_$suffix [result vcm_if_$mode]
+}
+set package [file join $folder micromixer_params.sv]
+if {[catch {rffit::write_package $package $corner $values} message]} {
+    fail $message
+}
+progress "wrote $package"
+
+# Print every parameter, then what they imply
+foreach {mode level} $modes {
+    set suffix [string toupper $mode]
+    foreach name $rffit::parameters {
+        puts [format "%s_%s = %.6e" [string tolower $name] $mode [dict get $values ${name}_$suffix]]
+    }
+}
+set pi [expr {acos(-1)}]
+foreach {mode level} $modes {
+    set suffix [string toupper $mode]
+    set image [expr {1.0 / sqrt(1.0 + (100e6 / 1.5e9) ** 4)}]
+    set pole [expr {1.0 / sqrt(1.0 + (100e6 / [dict get $values F_IF_$suffix]) ** 2)}]
+    set gain [expr {2.0 / $pi * [dict get $values K_LO_$suffix] * [dict get $values G1_$suffix] \
+        * [dict get $values R_T_$suffix] * $image * $pole}]
+    set if_intercept [expr {sqrt(4.0 / 3.0 / abs([dict get $values B3_$suffix]))}]
+    set if_iip3 [rffit::dbm [expr {$if_intercept / (2.0 / $pi * [dict get $values K_LO_$suffix] \
+        * [dict get $values G1_$suffix])}]]
+    puts [format "x_level_%s_v = %.4f" $mode [result x_level_$mode]]
+    puts [format "tail_split_%s = %.4g" $mode [result tail_split_$mode]]
+    puts [format "front_iip3_%s_dbm = %.3f" $mode [result front_iip3_$mode]]
+    foreach backoff $backoffs {
+        puts [format "b3_%s_m%d = %.6e" $mode $backoff [result b3_${mode}_m$backoff]]
+    }
+    puts [format "b3_pure_%s = %.6e" $mode [result b3_pure_$mode]]
+    puts [format "if_iip3_%s_dbm = %.3f" $mode $if_iip3]
+    puts [format "cg_%s_params_db = %.3f" $mode [decibels $gain]]
+}
+
+# Run the model's testbench on these parameters
+set sources [list $package [file join $root model micromixer.sv] [file join $root model micromixer_tb.sv]]
+foreach source [lrange $sources 1 end] {
+    if {![file isfile $source]} {
+        fail "no [file tail $source], so the model cannot run"
+    }
+}
+set compiled [file join $folder micromixer_tb.vvp]
+set tb_log [file join $folder micromixer_tb.log]
+progress "compiling the model"
+if {[catch {exec iverilog -g2012 -o $compiled {*}$sources 2>@1} message]} {
+    fail "iverilog failed: [lindex [split $message \n] 0]"
+}
+progress "running the model's testbench, log in $tb_log"
+if {[catch {exec vvp -n $compiled +spectrum=[file join $folder two_tone_spectrum.txt] > $tb_log 2>@1} message]} {
+    fail "the model's testbench failed: [lindex [split $message \n] 0] (see $tb_log)"
+}
+set names {cg_hg_db cg_lg_db iip3_lg_m35_dbm iip3_lg_m30_dbm im3_slope_lg iip3_lg_dbm iip3_hg_m35_dbm iip3_hg_m30_dbm
+    im3_slope_hg iip3_hg_dbm failures}
+if {[catch {rffit::log_figures $tb_log $names} model]} {
+    fail "model testbench: $model"
+}
+if {[dict get $model failures] != 0} {
+    fail "the model's testbench reports [dict get $model failures] failures (see $tb_log)"
+}
+
+# Compare the model with the transistors
+foreach name [lrange $names 0 end-1] {
+    puts [format "%s = %.4f" $name [dict get $model $name]]
+}
+foreach mode {hg lg} {
+    set transistors [result transistors_cg_${mode}_db]
+    puts [format "cg_%s_transistors_db = %.4f" $mode $transistors]
+    puts [format "cg_err_%s_db = %.4f" $mode [expr {[dict get $model cg_${mode}_db] - $transistors}]]
+}
+puts [format "iip3_lg_m35_transistors_dbm = %.4f" [result transistors_iip3_lg_m35_dbm]]
+puts [format "iip3_lg_m30_transistors_dbm = %.4f" [result transistors_iip3_lg_m30_dbm]]
+puts [format "im3_slope_lg_transistors = %.4f" [result transistors_im3_slope_lg]]
+puts [format "iip3_lg_transistors_dbm = %.4f" [result transistors_iip3_lg_dbm]]
+puts [format "iip3_lg_excess_db = %.4f" [expr {[dict get $model iip3_lg_dbm] - [result transistors_iip3_lg_dbm]}]]

@@ -1,0 +1,391 @@
+# Mixer model reductions
+
+namespace eval rffit {
+    namespace export number read_wrdata window phasor magnitude cubic_fit playback_fit switching_factor corner \
+        worse log_figures write_package complete_deck set_pwl set_param dbm
+    variable parameters {G1 G3 K_LO R_T B3 F_IF VCM_IF NF_DSB}
+}
+
+# Check one value as a finite number and return it as a double
+proc rffit::number {value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+        || [string match -nocase *inf* $value]} {
+        error "not a finite number: '$value'"
+    }
+    expr {double($value)}
+}
+
+# Read a wrdata file as columns of numbers, each row exactly `count` words
+proc rffit::read_wrdata {path count {least 2}} {
+    if {![file isfile $path]} {
+        error "read_wrdata: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set columns [lrepeat $count {}]
+    set row 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        incr row
+        if {[llength $words] != $count} {
+            error "read_wrdata: $path row $row has [llength $words] words where $count were expected"
+        }
+        for {set column 0} {$column < $count} {incr column} {
+            if {[catch {number [lindex $words $column]} value]} {
+                error "read_wrdata: $path row $row: $value"
+            }
+            lset columns $column end+1 $value
+        }
+    }
+    if {$row < $least} {
+        error "read_wrdata: $path holds $row rows where at least $least were expected"
+    }
+    return $columns
+}
+
+# Samples from the first at or after a start time to the end
+proc rffit::window {times values start} {
+    set step [expr {([lindex $times end] - [lindex $times 0]) / max(1, [llength $times] - 1)}]
+    set index 0
+    foreach time $times {
+        if {$time >= $start - 1e-3 * $step} {
+            return [list [lrange $times $index end] [lrange $values $index end]]
+        }
+        incr index
+    }
+    error "window: the samples end before $start s"
+}
+
+# Complex amplitude {re im} of one frequency over a uniform window of whole periods
+# The last sample closes the window and is left out, so that the window is exactly whole periods.
+proc rffit::phasor {times values frequency} {
+    set count [expr {[llength $times] - 1}]
+    if {$count < 2 || [llength $values] != [llength $times]} {
+        error "phasor: needs matching time and value lists of three or more samples"
+    }
+    set start [lindex $times 0]
+    set span [expr {[lindex $times end] - $start}]
+    set step [expr {$span / $count}]
+    set periods [expr {$frequency * $span}]
+    if {$span <= 0 || abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
+        error "phasor: the window of $span s is not whole periods of $frequency Hz"
+    }
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set real 0.0
+    set imag 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        if {abs($time - $start - $index * $step) > 1e-3 * $step} {
+            error "phasor: the samples are not evenly spaced near $time s"
+        }
+        set value [lindex $values $index]
+        set real [expr {$real + $value * cos($omega * $time)}]
+        set imag [expr {$imag - $value * sin($omega * $time)}]
+    }
+    list [expr {2.0 * $real / $count}] [expr {2.0 * $imag / $count}]
+}
+
+proc rffit::magnitude {phasor} {
+    expr {hypot([lindex $phasor 0], [lindex $phasor 1])}
+}
+
+proc rffit::angle {phasor} {
+    expr {atan2([lindex $phasor 1], [lindex $phasor 0])}
+}
+
+# Available power in dBm of a tone of this amplitude at 50 ohm
+proc rffit::dbm {amplitude} {
+    expr {10.0 * log10($amplitude ** 2 / (2.0 * 50.0) / 1e-3)}
+}
+
+# IM3 product signed against the phase that the linear path gives at its frequency
+# For y = g1*x + g3*x^3 the product at 2*f1 - f2 has the phase 2*arg(F1) - arg(F2) times the sign of g3/g1,
+# whatever the delay and the mixing phase, so the cosine of the difference gives the sign.
+proc rffit::signed_product {product near far} {
+    set reference [expr {2.0 * [angle $near] - [angle $far]}]
+    set size [magnitude $product]
+    set cosine [expr {cos([angle $product] - $reference)}]
+    if {abs($cosine) < 0.5} {
+        error "signed_product: the IM3 product lies [format %.0f [expr {acos(abs($cosine)) * 180 / acos(-1)}]] degrees off the linear path's phase, so its sign is undecided"
+    }
+    expr {$size * ($cosine < 0 ? -1.0 : 1.0)}
+}
+
+# Fit y = a1*x + a3*x^3 to two-tone runs at two or more levels
+# Each level is {amplitude F1 F2 T_low T_high}, the tones' and IM3 products' complex amplitudes.
+# The fundamental holds a1*A + (9/4)*a3*A^3 and each IM3 product (3/4)*a3*A^3. Every equation is weighted
+# by its own size, so that the small IM3 products count as much as the fundamentals.
+# Returns a1, a3 and the input amplitude at the third-order intercept.
+proc rffit::cubic_fit {levels} {
+    if {[llength $levels] < 2} {
+        error "cubic_fit: needs two levels or more"
+    }
+    set rows {}
+    set sign {}
+    foreach level $levels {
+        lassign $level amplitude near far low high
+        set amplitude [number $amplitude]
+        set fundamental [expr {([magnitude $near] + [magnitude $far]) / 2.0}]
+        set lower [signed_product $low $near $far]
+        set upper [signed_product $high $far $near]
+        if {$lower * $upper < 0} {
+            error "cubic_fit: the IM3 products at $amplitude have opposite signs"
+        }
+        set product [expr {($lower + $upper) / 2.0}]
+        if {$fundamental <= 0 || $product == 0} {
+            error "cubic_fit: a tone or product at $amplitude is zero"
+        }
+        lappend rows [list $amplitude [expr {2.25 * $amplitude ** 3}] $fundamental]
+        lappend rows [list 0.0 [expr {0.75 * $amplitude ** 3}] $product]
+    }
+
+    # Solve the weighted normal equations
+    set s11 0.0; set s13 0.0; set s33 0.0; set t1 0.0; set t3 0.0
+    foreach row $rows {
+        lassign $row c1 c3 target
+        set weight [expr {1.0 / $target ** 2}]
+        set s11 [expr {$s11 + $weight * $c1 * $c1}]
+        set s13 [expr {$s13 + $weight * $c1 * $c3}]
+        set s33 [expr {$s33 + $weight * $c3 * $c3}]
+        set t1 [expr {$t1 + $weight * $c1 * $target}]
+        set t3 [expr {$t3 + $weight * $c3 * $target}]
+    }
+    set determinant [expr {$s11 * $s33 - $s13 * $s13}]
+    if {$determinant <= 0} {
+        error "cubic_fit: the levels do not determine a1 and a3"
+    }
+    set a1 [expr {($t1 * $s33 - $t3 * $s13) / $determinant}]
+    set a3 [expr {($s11 * $t3 - $s13 * $t1) / $determinant}]
+    if {$a1 <= 0} {
+        error "cubic_fit: the linear term came out $a1"
+    }
+    list $a1 $a3 [expr {sqrt(4.0 / 3.0 * $a1 / abs($a3))}]
+}
+
+# Complex arithmetic on {re im} pairs
+proc rffit::multiply {first second} {
+    lassign $first a b
+    lassign $second c d
+    list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]
+}
+
+proc rffit::divide {first second} {
+    lassign $first a b
+    lassign $second c d
+    set size [expr {$c * $c + $d * $d}]
+    if {$size == 0} {
+        error "divide: division by a zero phasor"
+    }
+    list [expr {($a * $c + $b * $d) / $size}] [expr {($b * $c - $a * $d) / $size}]
+}
+
+proc rffit::combine {first factor second} {
+    list [expr {[lindex $first 0] + $factor * [lindex $second 0]}] [expr {[lindex $first 1] + $factor * [lindex $second 1]}]
+}
+
+proc rffit::scale {factor phasor} {
+    list [expr {$factor * [lindex $phasor 0]}] [expr {$factor * [lindex $phasor 1]}]
+}
+
+proc rffit::conjugate {phasor} {
+    list [lindex $phasor 0] [expr {-[lindex $phasor 1]}]
+}
+
+# Fit the IF stage's B3 from runs driven by the quad's own current, at one level or more
+# Each level is {inputs outputs}, each a list of four phasors: both tones, then the lower and upper IM3 products.
+# The transimpedance comes from the fundamentals and is taken as linear in frequency out to the IM3 products.
+# Its passage of the input's own IM3 current is taken off the output, and each residual is divided by what
+# (3/4)*B3 gives on the cube of the input tones: I1^2*conj(I2) at 2*f1 - f2 and I2^2*conj(I1) at 2*f2 - f1.
+# Returns B3, the mean of every product's real part, then the mean of each level.
+proc rffit::playback_fit {levels} {
+    if {![llength $levels]} {
+        error "playback_fit: needs one level or more"
+    }
+    set pi [expr {acos(-1)}]
+    set all {}
+    set each {}
+    set sign 0
+    foreach level $levels {
+        lassign $level inputs outputs
+        if {[llength $inputs] != 4 || [llength $outputs] != 4} {
+            error "playback_fit: a level needs four input and four output phasors"
+        }
+        lassign $inputs near far low high
+        lassign $outputs near_out far_out low_out high_out
+        if {[magnitude $near] == 0 || [magnitude $far] == 0} {
+            error "playback_fit: an input tone is zero"
+        }
+        set near_gain [divide $near_out $near]
+        set far_gain [divide $far_out $far]
+        set low_gain [combine [scale 2.0 $near_gain] -1.0 $far_gain]
+        set high_gain [combine [scale 2.0 $far_gain] -1.0 $near_gain]
+        set level_values {}
+        foreach name {lower upper} gain [list $low_gain $high_gain] input [list $low $high] \
+            output [list $low_out $high_out] first [list $near $far] second [list $far $near] {
+            set residual [combine $output -1.0 [multiply $gain $input]]
+            set cube [multiply $gain [multiply [multiply $first $first] [conjugate $second]]]
+            set ratio [divide $residual [scale 0.75 $cube]]
+            set cosine [expr {cos([angle $ratio])}]
+            if {abs($cosine) < cos($pi / 4.0)} {
+                set degrees [expr {acos(abs($cosine)) * 180.0 / $pi}]
+                error [format "playback_fit: the %s IM3 residual lies %.0f degrees off the cube's phase,\
+                    so its sign is undecided" $name $degrees]
+            }
+            set value [lindex $ratio 0]
+            if {$sign && $value * $sign < 0} {
+                error "playback_fit: the IM3 residuals have opposite signs"
+            }
+            set sign [expr {$value < 0 ? -1 : 1}]
+            lappend level_values $value
+            lappend all $value
+        }
+        lappend each [expr {([lindex $level_values 0] + [lindex $level_values 1]) / 2.0}]
+    }
+    set total 0.0
+    foreach value $all {
+        set total [expr {$total + $value}]
+    }
+    list [expr {$total / [llength $all]}] $each
+}
+
+# Intercept in dBm from one level, as the model's testbench takes it
+proc rffit::intercept_dbm {amplitude fundamental product} {
+    expr {[dbm $amplitude] + 10.0 * log10($fundamental / $product)}
+}
+
+# Switching factor, so that an ideal square-wave commutation gives 1
+proc rffit::switching_factor {if_amplitude rf_amplitude} {
+    if {$rf_amplitude <= 0} {
+        error "switching_factor: no RF current on the tails"
+    }
+    expr {acos(-1) / 2.0 * $if_amplitude / $rf_amplitude}
+}
+
+# First frequency at which a response falls 3 dB under its reference, interpolated on log scales
+proc rffit::corner {frequencies magnitudes reference} {
+    set limit [expr {$reference / sqrt(2.0)}]
+    set previous {}
+    foreach frequency $frequencies magnitude $magnitudes {
+        if {$previous ne {} && $magnitude < $limit} {
+            lassign $previous last_frequency last_magnitude
+            set share [expr {log($last_magnitude / $limit) / log($last_magnitude / $magnitude)}]
+            return [expr {$last_frequency * ($frequency / $last_frequency) ** $share}]
+        }
+        if {$magnitude < $limit} {
+            error "corner: the response starts under its -3 dB level"
+        }
+        set previous [list $frequency $magnitude]
+    }
+    error "corner: the response stays within 3 dB up to [lindex $frequencies end] Hz"
+}
+
+# Worse of two values, higher or lower being worse, with which one it was (1 or 2)
+proc rffit::worse {first second {bad higher}} {
+    if {$bad ni {higher lower}} {
+        error "worse: bad must be higher or lower, not $bad"
+    }
+    set first [number $first]
+    set second [number $second]
+    if {($bad eq "higher") == ($second > $first)} {
+        return [list $second 2]
+    }
+    list $first 1
+}
+
+# Read "name = number" figures from an ngspice log, refusing a log with an error line
+proc rffit::log_figures {path names} {
+    if {![file isfile $path]} {
+        error "log_figures: no log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|.*error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open input file}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            error "log_figures: $path reports: [string trim $line]"
+        }
+    }
+    set figures {}
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S*)" $text -> value]} {
+            error "log_figures: $path has no figure $name"
+        }
+        if {[catch {number $value} value]} {
+            error "log_figures: $path has a garbled figure $name: $value"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Write the parameter package of one corner from a dict of NAME_HG and NAME_LG values
+proc rffit::write_package {path corner values {source scripts/model.tcl}} {
+    variable parameters
+    set lines [list "// Micromixer model parameters, corner $corner" \
+        "// Generated by $source from block runs at this corner; do not edit" \
+        "package micromixer_params;" \
+        "  parameter string CORNER = \"$corner\";"]
+    foreach suffix {HG LG} {
+        foreach name $parameters {
+            if {![dict exists $values ${name}_$suffix]} {
+                error "write_package: no value for ${name}_$suffix"
+            }
+            set value [number [dict get $values ${name}_$suffix]]
+            lappend lines [format "  parameter real %s_%s = %.6e;" $name $suffix $value]
+        }
+    }
+    lappend lines "endpackage"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Complete a deck for a run: the header and the cells first, then its body with every relative include made whole
+# The title line stays first, since ngspice takes the first line as the title.
+proc rffit::complete_deck {text folder header netlist} {
+    set lines [split $text \n]
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*(\.include|\.inc)\s+["']?([^"'\s]+)["']?\s*$} $line -> card path]} {
+            set line "$card [file normalize [file join $folder $path]]"
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+
+# Replace a deck's source line of one name, which must be there exactly once, by a PWL of these samples
+# The source keeps its nodes. Values are printed with ten digits, so that the rounding lies far under the IM3 products.
+proc rffit::set_pwl {text name times values} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "set_pwl: needs matching time and value lists of two or more samples"
+    }
+    set pattern "(?n)^$name\\s+(\\S+)\\s+(\\S+)\\s+pwl\\(.*\\)\\s*$"
+    set count [regexp -all -nocase $pattern $text]
+    if {$count != 1} {
+        error "set_pwl: the deck has $count PWL sources $name, not one"
+    }
+    regexp -nocase $pattern $text line positive negative
+    set lines [list "$name $positive $negative pwl("]
+    foreach time $times value $values {
+        lappend lines [format "+ %.10e %.10e" [number $time] [number $value]]
+    }
+    lappend lines "+ )"
+    set start [string first $line $text]
+    string replace $text $start [expr {$start + [string length $line] - 1}] [join $lines \n]
+}
+
+# Set a deck's .param line of one name, which must be there exactly once
+proc rffit::set_param {text name value} {
+    set pattern "(?n)^\\.param\\s+$name\\s*=\\s*\\S+\\s*$"
+    set count [regexp -all $pattern $text]
+    if {$count != 1} {
+        error "set_param: the deck has $count lines .param $name=..., not one"
+    }
+    regsub $pattern $text ".param $name=$value" text
+    return $text
+}

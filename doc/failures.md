@@ -58,3 +58,7 @@ While the RF stage was drawn, the kit's KLayout deck flagged M1.b at a 0.175 um 
 
 In a scratch copy with the quad at Nx = 4, the collector risers, placed from each device's centre, landed on the fixed tail stubs and shorted XN to TAILP. signoff's extraction of that layout ran for over 15 minutes of CPU with no output, while Magic alone warned that the ports XN and TAILP were shorted. The risers are now placed from the array's centre line, at 2.6 and 3.4 um, so they stay clear of the stubs for any Nx.
 
+
+## Model low-gain IIP3 above the transistors
+
+The first model bench took the IF stage's B3 from if_tia driven by two pure IF tones of current. At typ (`signoff sim ... model`) the model gave a low-gain IIP3 of +0.37 dBm against -0.70 dBm for the whole mixer on transistors, 1.07 dB high, while its conversion gain was within 0.25 dB. In scratch runs at -35 dBm per tone the quad's output current held 73.9 dBc of IM3 whether X was held or loaded by the real if_tia, so G1 and G3 were sound. The IF stage gave -81.0 dBc with pure tones but -69.2 dBc when driven with the quad's own recorded current, against -68.6 dBc for the whole mixer. X does not shunt the LO-harmonic part of the quad's current, and the IF stage's third order under that drive is 2.8 dB larger in high gain and 4.6 dB larger in low gain. The bench now plays the recorded current of each front-end level back into if_tia and fits B3 to what remains after the linear passage of the front end's own IM3. The model then gives -0.47 dBm at typ, 0.23 dB above the transistors, and -4.91 dBm in high gain against -4.91 dBm on transistors.
