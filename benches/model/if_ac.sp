@@ -26,7 +26,7 @@ cload ifp ifn 0.5p
 ac lin 1 10meg 10meg
 let vd = v(ifp) - v(ifn)
 wrdata if_low.txt vd
-ac dec 40 1meg 20g
+ac dec 40 1meg 200g
 let vd = v(ifp) - v(ifn)
 wrdata if_sweep.txt vd
 .endc

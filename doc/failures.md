@@ -62,3 +62,7 @@ In a scratch copy with the quad at Nx = 4, the collector risers, placed from eac
 ## Model low-gain IIP3 above the transistors
 
 The first model bench took the IF stage's B3 from if_tia driven by two pure IF tones of current. At typ (`signoff sim ... model`) the model gave a low-gain IIP3 of +0.37 dBm against -0.70 dBm for the whole mixer on transistors, 1.07 dB high, while its conversion gain was within 0.25 dB. In scratch runs at -35 dBm per tone the quad's output current held 73.9 dBc of IM3 whether X was held or loaded by the real if_tia, so G1 and G3 were sound. The IF stage gave -81.0 dBc with pure tones but -69.2 dBc when driven with the quad's own recorded current, against -68.6 dBc for the whole mixer. X does not shunt the LO-harmonic part of the quad's current, and the IF stage's third order under that drive is 2.8 dB larger in high gain and 4.6 dB larger in low gain. The bench now plays the recorded current of each front-end level back into if_tia and fits B3 to what remains after the linear passage of the front end's own IM3. The model then gives -0.47 dBm at typ, 0.23 dB above the transistors, and -4.91 dBm in high gain against -4.91 dBm on transistors.
+
+## Model bench without a figure under the tail-width fault
+
+In the first CI run of the model bench (commit 03ce916) the planted fault if_tail_width gave -11.7 dBm at typ and -13.3 dBm at slow_cold, but at fast_hot the bench stopped, because the starved IF stage's low-gain response stayed within 3 dB of its 10 MHz value up to the end of the 20 GHz sweep. The fault was therefore not counted as caught. A rerun of that deck showed 8.8 dB of peaking at 5.5 GHz and the -3 dB point at 35 GHz. The IF stage's AC sweep now runs to 200 GHz, the range of the loop bench, and the same fault gives -17.4 dBm at fast_hot (`signoff sim ... model --corner fast_hot` on a patched copy). The healthy IF stage's poles lie at 1.5 to 3.8 GHz, so its parameters did not move.

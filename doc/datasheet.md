@@ -1,0 +1,126 @@
+# SG13G2 UWB downconversion micromixer
+
+The micromixer converts a 3.1 to 4.8 GHz ultra-wideband RF signal to a differential IF of up to 500 MHz on IHP SG13G2. The RF port is single-ended and matched to 50 ohm without a balun. A class-AB micromixer stage turns the RF voltage into a differential current, an npn13G2 Gilbert quad commutates it with the LO, and a Cherry-Hooper transimpedance stage turns the IF current into a voltage for a 1 kohm differential load. The GAIN pin selects a high-gain mode (about 16 dB, for weak signals) or a low-gain mode (about 3 dB, with an input IIP3 near 0 dBm, for strong signals). Every bias is derived from one 50 uA reference current. The IP is untrimmed.
+
+## Block diagram
+
+```
+  LOP,LON ──► lo_buffer ──────┐ QBP,QBN
+  (100 Ω on chip)  emitter    │
+                   followers  ▼
+  RFIN ─┤├─► rf_stage ──TAILP,TAILN──► quad ──XP,XN──► if_tia ──► IFP,IFN
+  (pad)  class-AB micromixer     npn13G2 Gilbert      Cherry-Hooper TIA,   (1 kΩ ∥ 0.5 pF)
+         Q1 common base,         quad with dummies    GAIN selects its
+         Q2/Q3 mirror                                 feedback
+                   ▲ VB1                ▲ VBQ            ▲ NB, GAIN
+  IREF ──► bias ───┴─────────────────────┴────────────────┘
+```
+
+| Block | Function | View |
+|---|---|---|
+| bias | mirrors IREF into the RF stage's bias VB1, the quad-base level VBQ, the LO buffer's level and the IF stage's current sinks | schematic |
+| rf_stage | Q1 (common base) and the Q2/Q3 mirror give equal and opposite tail currents of 0.6 mA at rest, with 50 ohm in every emitter for linearity | drawn, 104.8 x 53.3 um |
+| quad | four npn13G2 (Nx = 2) in a common-centroid 4 x 4 array with 12 dummies | drawn, 31.5 x 25.7 um |
+| lo_buffer | 100 ohm differential termination, emitter followers that take the LO at 0.7 of the port swing, AC coupling to the quad bases | schematic |
+| if_tia | Cherry-Hooper transimpedance stage (3.2 mA tail) with hv pMOS switches for the low-gain feedback and a low-gain shunt across X, emitter-follower outputs | schematic |
+
+## Ports
+
+| Port | Direction | DC level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 2.5 V | single supply, substrate on VSS |
+| RFIN | input | none (4 pF on-chip DC block) | single-ended RF, 50 ohm |
+| LOP, LON | input | VDD - 0.15 V inside | differential LO, 0 dBm from 100 ohm, driven through DC blocks |
+| IFP, IFN | output | about 1.44 V at typ | differential IF; IFP rises when the RF stage draws more current from XP |
+| IREF | input | about 1.05 V | 50 uA reference current sourced into the pin |
+| GAIN | input | CMOS, VDD domain | 1 selects high gain, 0 selects low gain |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 2.25 to 2.75 V, 2.5 V typical |
+| Temperature | -20 to 85 C |
+| RF input | 3.1 to 4.8 GHz, 50 ohm source, 80 fF of pad at RFIN |
+| LO input | 0 dBm into 100 ohm differential, LO frequency RF - IF |
+| IF output | up to 500 MHz, into 1 kohm in parallel with 0.5 pF differential |
+| Reference | 50 uA into IREF |
+| GAIN | static in use; the switch gates are slowed to edges of about 5 ns |
+
+Power is 21.4 mW at typ in either mode.
+
+## Performance
+
+The table gives every row of the specification and the rows that the project adds, at the three sign-off corners: typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs resistors, capacitors and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). @RUN@ The transistor figures simulate rf_stage and quad from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics with estimated wire loads. The model figures come from the real-number model with the parameters of the same corner. Mismatch rows give the worst of 8 fixed-seed samples at typ.
+
+@TABLE@
+
+The noise figure is an estimate from .noise with the quad held in each switching state, since ngspice has no periodic noise analysis. The input P1dB is about -9.8 dBm in low gain and -14.9 dBm in high gain at typ, and the output compresses monotonically up to 0 dBm in both modes.
+
+![Conversion gain across the band](datasheet/cg_band.png)
+
+The conversion gain is flat across the band within 0.05 dB, with the LO 100 MHz below the RF. The points at 4.0 GHz are the sign-off figures at the three corners.
+
+![IF response](datasheet/if_response.png)
+
+The IF response is taken with several -40 dBm tones in one run and the LO at 3.9 GHz. Above 1 GHz of IF the RF tones lie above the band.
+
+![S11](datasheet/s11.png)
+
+![Model two-tone output](datasheet/model_two_tone.png)
+
+The model's low-gain output at -30 dBm per tone shows the IM3 products 10 MHz either side of the tones, about 59 dB under them.
+
+## Using the IP
+
+### In a schematic
+
+Add the `design` folder to xschem's library path and place `mixer.sym`. Its symbol includes `build/netlist/micromixer.spice`, which `make netlist` writes from the five leaf schematics and design/mixer.spice. Your testbench must load the kit's ngspice models (the corner .lib files of MOS lv and hv, RES, CAP, HBT and DIO).
+
+### In SPICE
+
+```
+.include build/netlist/micromixer.spice
+xmix vdd 0 rfin lop lon ifp ifn iref gain mixer
+```
+
+The subcircuit's pins are in the order VDD VSS RFIN LOP LON IFP IFN IREF GAIN. Feed IREF from a current source of 50 uA, drive LOP and LON through DC blocks (10 pF or more), and leave RFIN without DC. benches/ports.inc holds the ports that every bench of the project uses.
+
+### In a chip simulation
+
+The real-number model is model/micromixer.sv. It reads like its equations:
+
+| Stage | Equation |
+|---|---|
+| RF stage | i = G1·v + G3·v³, v the available RF voltage |
+| Quad | i_mix = K_LO·sgn(LO)·i, the LO edge placed inside the time step |
+| Image filter | second-order Butterworth low pass at 1.5 GHz |
+| IF stage | v_IF = R_T·(i_IF + B3·i_IF³), then one real pole at F_IF |
+| Noise | Gaussian voltage at the RF input, sized so that the DSB noise figure is NF_DSB |
+
+Compile it with its parameter package and your own files:
+
+```
+iverilog -g2012 -o sim model/micromixer_params.sv model/micromixer.sv your_tb.sv
+```
+
+```
+micromixer #(.NOISE_SEED(7)) mixer (.rf(rf), .lo(lo), .gain(gain), .if_p(if_p), .if_n(if_n));
+```
+
+`rf` is the available RF voltage in volts (half the EMF of a 50 ohm source), `lo` any real LO waveform (only its sign is used), and `if_p` and `if_n` the IF outputs in volts about VCM_IF. The model steps every 1 ps (parameter STEP), so drive `rf` at that rate or finer. Set ADD_NOISE to 0 for distortion runs, because the model's noise in a 10 MHz bin is comparable with the IM3 products at -35 dBm per tone.
+
+model/micromixer_params.sv holds the typical corner. `signoff sim signoff/micromixer.toml model --corner slow_cold` writes the package of another corner into its run folder. The parameters of the three corners are:
+
+@PARAMS@
+
+The model bench (scripts/model.tcl) takes every parameter from block runs at the corner. G1 and K_LO come from a -40 dBm tone through bias, rf_stage, lo_buffer and quad with the LO running and X held at the IF stage's input level, and G3 from two tones at -35 and -30 dBm in the same circuit. R_T, F_IF and VCM_IF come from an AC run of if_tia. B3 comes from if_tia driven by the quad's own recorded output current, less the front end's own third order, because the IF stage cubes harder under that drive than under pure IF tones. NF_DSB comes from the noise bench in each mode.
+
+## Known limits
+
+- The noise figure is an estimate from .noise with the quad held, not a periodic noise analysis.
+- bias, lo_buffer and if_tia are not drawn. Their wire loads (30 fF on each X node, 15 fF on each quad base, 2 fF on each tail) are estimates.
+- The configurations of the drawn blocks, signoff/rf_stage.toml and signoff/quad.toml, end SIGNOFF OPEN. signoff fails every row of kind analog whose bench holds a neighbour with no layout, and the neighbours stay schematic by design. Both rows are listed in signoff/pending, and the items that simulate each extracted block among its schematic neighbours pass (S11 -13.5 dB at worst, k_LO 0.966 at worst).
+- Power has 0.64 mW of margin at typ against the 22 mW limit.
+- The model is a cubic fitted at -35 and -30 dBm per tone. It does not compress or limit as the transistors do towards the input P1dB (about -10 dBm in low gain and -15 dBm in high gain). Its gain does not follow the LO amplitude, the supply or the temperature within a run, and a GAIN change takes effect at once. It has one IF pole and no peaking, while the IF stage's transimpedance at 100 MHz is 0.16 dB (high gain) and 0.25 dB (low gain) above R_T in the model bench at typ, which is most of the model's conversion gain error. It has no DC offset and no LO leakage at IF.
+- The model's IIP3 is compared with the transistors' as the larger of the two IM3 products on transistors and their mean in the model, whose products are equal.
