@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 48d607a, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics.
+The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 44da848, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R7
      - The model needs a measured switching factor, since 2/π·0.9 misreads the transistors by up to 0.9 dB.
      - minor
-     - Measured, not yet used. The quad configuration's switching bench gives k_LO of 0.966 to 0.981 on the extracted quad.
-     - row k_lo of signoff/quad.toml; the model bench, rows model_cg_hg and model_cg_lg (pending)
+     - The model bench measures K_LO at each corner with a -40 dBm tone through bias, rf_stage, lo_buffer and the extracted quad, the LO running and X held at the IF stage's input level. It gives 0.966 to 0.981, as the quad configuration's switching bench does, and the model's conversion gain is 0.18 to 0.25 dB under the transistors'.
+     - model bench, rows model_cg_hg and model_cg_lg at every corner; row k_lo of signoff/quad.toml
    * - R8
      - High-gain margin was under 1 dB at the hot crossing.
      - minor
@@ -65,8 +65,8 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - S2
      - The model's low-gain IIP3 would leave out the IF stage, whose own IIP3 is near +1 dBm referred to the RF input.
      - major
-     - Held. The model must take if_tia's signed third-order coefficient in each mode from a block run and apply it after an image filter (R11).
-     - pending item model_if_third_order, then the model bench, row iip3_lg
+     - Held. The model takes if_tia's signed B3 in each mode from a block run at the corner and applies it after an image filter (R11, R17). The IF stage alone gives +3.2 to +3.5 dBm in low gain and -4.0 to -3.5 dBm in high gain, referred to the RF input.
+     - model bench, rows iip3_lg and iip3_lg_model_agreement at every corner
    * - R10
      - Once the quad has its layout key, a fault planted in quad.sch no longer reaches any row.
      - blocker
@@ -75,8 +75,8 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R11
      - The model would cube the commutated current before any filter and overstate the IF stage's third order by 7.8 dB.
      - major
-     - Not built yet. The model takes an image filter ahead of the IF stage's cube.
-     - the model bench, row iip3_lg (pending)
+     - A second-order Butterworth low pass at 1.5 GHz lies ahead of the model's IF cube. In a scratch copy of the model without it, the IF stage's third-order term grew by 2.46 (π²/4 is 2.47). The plan's reason for the filter, that X shunts the quad's LO-harmonic current, holds only in part (R17).
+     - model bench, rows iip3_lg and iip3_lg_model_agreement at every corner
    * - R12
      - The passives crossings paired resistors and HBTs at one temperature each, the opposite of the binding cases.
      - major
@@ -90,8 +90,8 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R14
      - k_LO had two definitions that differ by π/2.
      - minor
-     - One definition, k_LO = (π/2)·I_IF/I_RF, in the switching bench.
-     - row k_lo of signoff/quad.toml; a tcltest case of the parameter script with an ideal square wave comes with the model
+     - One definition, k_LO = (π/2)·I_IF/I_RF, in the switching bench and in the model bench.
+     - row k_lo of signoff/quad.toml; tcltest cases in tests/model.test, where an ideal square-wave commutation gives 1.00 and a half-amplitude one 0.50
    * - R15
      - The whole mixer's low-gain IIP3 on transistors was -5.1 dBm at typ and -7.3 dBm at slow_cold, while the held-quad row read +1.1 dBm.
      - blocker
@@ -102,6 +102,11 @@ The plan was reviewed before the first circuit by hand calculation against the s
      - major
      - A switched 380 ohm shunt across X in low gain and the 3.2 mA tail. The least step is -0.19 dB in low gain and -0.29 dB in high gain. The input P1dB is -9.8 dBm in low gain and -14.9 dBm in high gain at typ.
      - compression_lg and compression_hg benches, rows lg_monotonic and hg_monotonic at every corner
+   * - R17
+     - With B3 taken from if_tia driven by pure IF tones, the model's low-gain IIP3 read +0.37 dBm at typ against -0.70 dBm on transistors, 1.07 dB high. X does not shunt the LO-harmonic part of the quad's current, and the IF stage's third order under that drive is 2.8 dB larger in high gain and 4.6 dB larger in low gain.
+     - major
+     - B3 comes from if_tia driven by the quad's own recorded output current at each front-end level, less the linear passage of the front end's own IM3. The model gives -0.47, -0.86 and +0.11 dBm against -0.70, -1.04 and -0.20 dBm on transistors, and -4.91 dBm in high gain at typ against -4.91 dBm on transistors.
+     - model bench, own row iip3_lg_model_agreement (within 1 dB, 0.18 to 0.31 dB) at every corner, and tcltest cases of the playback fit in both signs
 
 Changes to the plan
 -------------------
@@ -119,5 +124,9 @@ The high-gain feedback capacitors are about 100 fF. The kit draws every npn13G2'
 The RF node's estimated wire load is gone from rf_stage, and the tail loads in mixer.spice are 2 fF, because the extraction holds each cell's own wiring and the quad sits on the RF stage's top edge, tail stub on tail stub.
 
 The project keeps its own rows on Q1's least Vce (at least 0.3 V, 0.34 V at worst), the IF DC offset (within ±25 mV) and the LO leakage at IF (at most 20 mV) over the 8 mismatch samples, the low-gain IIP3 on transistors, and monotonic compression in both modes. signoff/micromixer.toml gives each limit's reason.
+
+The model bench follows the plan's Model section, with a two-tone front-end run and the LO running, rather than the single-tone compression run of rf_stage that the Verification section names. Its G1, G3 and K_LO come from each mode's own X level, so each mode has a full parameter set, and the noise bench takes GAIN as a parameter so that the low-gain set has a noise figure too (12.2 to 14.5 dB, which no row holds). The bench also runs the whole mixer's conversion and low-gain two-tone decks at the same corner, for comparison only. The transistors' IIP3 is taken from the larger of the two IM3 products and the model's from their mean, since the model's products are equal, so the comparison errs against the model.
+
+The second circuit fault is a slip in if_tia's tail device, 32 um wide in place of 320 um, rather than a GAIN buffer with one inverter. Swapped modes would give the model's low-gain row the high-gain parameters, whose IIP3 is -4.9 dBm at typ on transistors and in the model, inside the -5 dBm limit, so the row would not fail. The narrow tail gives 0.4 mA in place of 3.2 mA at typ, and the model's low-gain IIP3 falls to -14.1, -13.3 and -17.4 dBm at the three corners in the fault check of the CI run.
 
 NB is an RC-filtered copy of the IREF diode's gate (1.9 kohm and 2 pF), not the same net, because a schematic cannot tie two ports together. The filter also keeps noise on the IREF pin off the current sinks.

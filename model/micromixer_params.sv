@@ -7,7 +7,7 @@ package micromixer_params;
   parameter real K_LO_HG = 9.752684e-01;
   parameter real R_T_HG = 5.137063e+02;
   parameter real B3_HG = -2.293397e+05;
-  parameter real F_IF_HG = 1.686808e+09;
+  parameter real F_IF_HG = 1.686791e+09;
   parameter real VCM_IF_HG = 1.438050e+00;
   parameter real NF_DSB_HG = 9.344340e+00;
   parameter real G1_LG = 1.919580e-02;

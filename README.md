@@ -19,35 +19,39 @@ A double-balanced downconversion mixer for a 3.1 to 4.8 GHz ultra-wideband recei
 
 ## Results
 
-The table holds every row of the specification and the project's own rows, from `.ci/run` (which runs `make test`) on a clean clone of commit 48d607a. rf_stage and quad are simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics, in every row. signoff labels these rows "met on the schematic", because three of the five cells have no layout. Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The two Vce rows give the worse of -20 and 85 C at each corner. The mismatch rows give the worst of 8 fixed-seed samples at typ. The run ends SIGNOFF OPEN, because the model rows are not built yet.
+The table holds every row of the specification and the project's own rows, from `.ci/run` (which runs `make test`) on a clean clone of commit 44da848, which ended SIGNOFF PASS for signoff/micromixer.toml in 16 min 20 s on 8 cores. The transistor figures simulate rf_stage and quad from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics, in every row. signoff labels these rows "met on the schematic", because three of the five cells have no layout. The model figures come from the real-number model with the parameters that the model bench took from block runs at the same corner. Each figure is given at the three corners typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs passives and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). The two Vce rows give the worse of -20 and 85 C at each corner. The mismatch rows give the worst of 8 fixed-seed samples at typ.
 
-| Row | Limit | typ | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| High-gain conversion gain, RF 4.0 GHz, IF 100 MHz | at least 12 dB | 15.91 | 17.10 | 14.33 | met |
-| High-gain conversion gain, 8 mismatch samples | at least 12 dB | 15.64 | | | met |
-| Low-gain conversion gain | 0 to 6 dB | 3.03 | 4.51 | 1.19 | met |
-| High-gain DSB noise figure, estimate from .noise with the quad held | at most 12 dB (stretch 10) | 9.34 | 8.85 | 9.99 | met |
-| IF gain at 500 MHz less 50 MHz, high gain | within 3 dB | -0.41 | -0.54 | -0.31 | met |
-| IF gain at 500 MHz less 50 MHz, low gain | within 3 dB | -0.16 | -0.17 | -0.16 | met |
-| RF S11, worst from 3.1 to 4.8 GHz | at most -8 dB (stretch -12) | -14.08 | -14.47 | -13.52 | met |
-| Supply power, worse mode | at most 22 mW at typ | 21.36 | | | met |
-| Largest npn13G2 Vce, both modes | at most 1.5 V | 1.31 | 1.35 | 1.27 | met |
-| IF loop phase margin, high gain | at least 50 deg | 132.6 | 127.6 | 140.5 | met |
-| IF loop phase margin, low gain | at least 50 deg | 142.3 | 134.9 | 154.8 | met |
-| Low-gain IIP3 (model) | at least -5 dBm | | | | not built |
-| Model conversion gain against transistors, each mode | within 1 dB | | | | not built |
-| Low-gain IIP3 on transistors, worse of -35 and -30 dBm per tone (own row) | at least -5 dBm | -0.70 | -1.04 | -0.20 | met |
-| Low-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.19 | -0.18 | -0.12 | met |
-| High-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.27 | -0.29 | -0.23 | met |
-| Q1's least Vce (own row) | at least 0.3 V | 0.62 | 0.34 | 0.90 | met |
-| Differential IF DC offset, 8 mismatch samples (own row) | within 25 mV | 15.32 | | | met |
-| LO leakage at IF, 8 mismatch samples (own row) | at most 20 mV | 15.05 | | | met |
-| RF S11 in signoff/rf_stage.toml (own row) | at most -8 dB | -14.08 | -14.47 | -13.52 | open (tool) |
-| Switching factor k_LO in signoff/quad.toml (own row) | at least 0.9 | 0.976 | 0.981 | 0.966 | open (tool) |
+| Row | Limit | typ | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| High-gain conversion gain, RF 4.0 GHz, IF 100 MHz | at least 12 dB | 15.91 | 17.10 | 14.33 | transistors | met |
+| High-gain conversion gain, worst of 8 mismatch samples | at least 12 dB | 15.64 |  |  | transistors | met |
+| Low-gain conversion gain | 0 to 6 dB | 3.03 | 4.51 | 1.19 | transistors | met |
+| High-gain DSB noise figure (estimate, quad held) | at most 12 dB, stretch 10 dB | 9.34 | 8.85 | 9.99 | transistors | met |
+| IF gain at 500 MHz less 50 MHz, high gain | within 3 dB | -0.41 | -0.54 | -0.31 | transistors | met |
+| IF gain at 500 MHz less 50 MHz, low gain | within 3 dB | -0.16 | -0.17 | -0.16 | transistors | met |
+| RF S11, worst from 3.1 to 4.8 GHz | at most -8 dB, stretch -12 dB | -14.08 | -14.47 | -13.52 | transistors | met |
+| Low-gain IIP3, two tones 10 MHz apart | at least -5 dBm | -0.47 | -0.86 | 0.11 | model | met |
+| Supply power, worse mode | at most 22 mW at typ | 21.36 |  |  | transistors | met |
+| Largest npn13G2 Vce, both modes, -20 and 85 C | at most 1.5 V | 1.31 | 1.35 | 1.27 | transistors | met |
+| IF loop phase margin, high gain | at least 50 deg | 132.6 | 127.6 | 140.5 | transistors | met |
+| IF loop phase margin, low gain | at least 50 deg | 142.3 | 134.9 | 154.8 | transistors | met |
+| Model conversion gain less the transistors', high gain | within 1 dB | -0.19 | -0.18 | -0.19 | model and transistors | met |
+| Model conversion gain less the transistors', low gain | within 1 dB | -0.25 | -0.25 | -0.25 | model and transistors | met |
+| Low-gain IIP3 on transistors, worse of -35 and -30 dBm per tone (own row) | at least -5 dBm | -0.70 | -1.04 | -0.20 | transistors | met |
+| Model low-gain IIP3 less the transistors' (own row) | within 1 dB | 0.23 | 0.18 | 0.30 | model and transistors | met |
+| Low-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.19 | -0.18 | -0.12 | transistors | met |
+| High-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.27 | -0.29 | -0.23 | transistors | met |
+| Q1's least Vce, -20 and 85 C (own row) | at least 0.3 V | 0.62 | 0.34 | 0.90 | transistors | met |
+| Differential IF DC offset, worst of 8 mismatch samples (own row) | within 25 mV | 15.32 |  |  | transistors | met |
+| LO leakage at IF, worst of 8 mismatch samples (own row) | at most 20 mV | 15.05 |  |  | transistors | met |
+| RF S11 in signoff/rf_stage.toml (own row) | at most -8 dB | -14.08 | -14.47 | -13.52 | transistors | open (tool) |
+| Switching factor k_LO in signoff/quad.toml (own row) | at least 0.9 | 0.976 | 0.981 | 0.966 | transistors | open (tool) |
 
-The benches also print figures that no row holds. The input P1dB is -9.80, -10.37 and -9.19 dBm in low gain and -14.94, -15.09 and -14.57 dBm in high gain. The high-gain IIP3 on transistors is -4.91, -4.81 and -4.79 dBm. The two-tone IM3 slope is 2.99 to 3.03 in both modes. The quad's largest Vbc under a -10 dBm tone is 0.46 V in high gain and 0.35 V in low gain.
+The benches also print figures that no row holds. The input P1dB is -9.80, -10.37 and -9.19 dBm in low gain and -14.94, -15.09 and -14.57 dBm in high gain. The high-gain IIP3 is -4.91, -4.81 and -4.79 dBm on transistors and -4.91, -4.82 and -4.78 dBm in the model. The two-tone IM3 slope is 2.99 to 3.03 in both modes. The quad's largest Vbc under a -10 dBm tone is 0.46 V in high gain and 0.35 V in low gain.
 
-The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open as 'tool:' items in signoff/pending, because signoff fails every row of kind analog whose bench holds a neighbour with no layout, and the neighbours stay schematic by design. Each row's own ROW/schematic item, which simulates the extracted block, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad, so both are caught. The eight crossings of process, supply, temperature and passives outside the three corners are in doc/crossings.md, where every row is met.
+The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open as 'tool:' items in signoff/pending, because signoff fails every row of kind analog whose bench holds a neighbour with no layout, and the neighbours stay schematic by design. Each row's own ROW/schematic item, which simulates the extracted block, holds the same limit and passes. All three planted faults are caught: the function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails iip3_lg at every corner, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad. The eight crossings of process, supply, temperature and passives outside the three corners are in doc/crossings.md, where every row is met.
+
+doc/datasheet.md is the user guide, with the model's parameters at each corner and the plots.
 
 ## Ports
 

@@ -51,11 +51,35 @@ Power is 21.4 mW at typ in either mode.
 
 ## Performance
 
-The table gives every row of the specification and the rows that the project adds, at the three sign-off corners: typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs resistors, capacitors and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). @RUN@ The transistor figures simulate rf_stage and quad from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics with estimated wire loads. The model figures come from the real-number model with the parameters of the same corner. Mismatch rows give the worst of 8 fixed-seed samples at typ.
+The table gives every row of the specification and the rows that the project adds, at the three sign-off corners: typ (tt, 2.5 V, 27 C), slow_cold (ss with wcs resistors, capacitors and HBTs, 2.25 V, -20 C) and fast_hot (ff with bcs, 2.75 V, 85 C). Every figure is from `.ci/run` (which runs `make test`) on a clean clone of commit 44da848, which ended SIGNOFF PASS for signoff/micromixer.toml. The transistor figures simulate rf_stage and quad from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics with estimated wire loads. The model figures come from the real-number model with the parameters of the same corner. Mismatch rows give the worst of 8 fixed-seed samples at typ.
 
-@TABLE@
+| Row | Limit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| High-gain conversion gain, RF 4.0 GHz, IF 100 MHz | at least 12 dB | 15.91 | 17.10 | 14.33 | transistors |
+| High-gain conversion gain, worst of 8 mismatch samples | at least 12 dB | 15.64 |  |  | transistors |
+| Low-gain conversion gain | 0 to 6 dB | 3.03 | 4.51 | 1.19 | transistors |
+| High-gain DSB noise figure (estimate, quad held) | at most 12 dB, stretch 10 dB | 9.34 | 8.85 | 9.99 | transistors |
+| IF gain at 500 MHz less 50 MHz, high gain | within 3 dB | -0.41 | -0.54 | -0.31 | transistors |
+| IF gain at 500 MHz less 50 MHz, low gain | within 3 dB | -0.16 | -0.17 | -0.16 | transistors |
+| RF S11, worst from 3.1 to 4.8 GHz | at most -8 dB, stretch -12 dB | -14.08 | -14.47 | -13.52 | transistors |
+| Low-gain IIP3, two tones 10 MHz apart | at least -5 dBm | -0.47 | -0.86 | 0.11 | model |
+| Supply power, worse mode | at most 22 mW at typ | 21.36 |  |  | transistors |
+| Largest npn13G2 Vce, both modes, -20 and 85 C | at most 1.5 V | 1.31 | 1.35 | 1.27 | transistors |
+| IF loop phase margin, high gain | at least 50 deg | 132.6 | 127.6 | 140.5 | transistors |
+| IF loop phase margin, low gain | at least 50 deg | 142.3 | 134.9 | 154.8 | transistors |
+| Model conversion gain less the transistors', high gain | within 1 dB | -0.19 | -0.18 | -0.19 | model and transistors |
+| Model conversion gain less the transistors', low gain | within 1 dB | -0.25 | -0.25 | -0.25 | model and transistors |
+| Low-gain IIP3 on transistors, worse of -35 and -30 dBm per tone (own row) | at least -5 dBm | -0.70 | -1.04 | -0.20 | transistors |
+| Model low-gain IIP3 less the transistors' (own row) | within 1 dB | 0.23 | 0.18 | 0.30 | model and transistors |
+| Low-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.19 | -0.18 | -0.12 | transistors |
+| High-gain least step of the IF amplitude, -30 to 0 dBm (own row) | at least -1 dB | -0.27 | -0.29 | -0.23 | transistors |
+| Q1's least Vce, -20 and 85 C (own row) | at least 0.3 V | 0.62 | 0.34 | 0.90 | transistors |
+| Differential IF DC offset, worst of 8 mismatch samples (own row) | within 25 mV | 15.32 |  |  | transistors |
+| LO leakage at IF, worst of 8 mismatch samples (own row) | at most 20 mV | 15.05 |  |  | transistors |
 
 The noise figure is an estimate from .noise with the quad held in each switching state, since ngspice has no periodic noise analysis. The input P1dB is about -9.8 dBm in low gain and -14.9 dBm in high gain at typ, and the output compresses monotonically up to 0 dBm in both modes.
+
+The plots are made by `make datasheet`, which runs the benches of datasheet/datasheet.toml at typ on the transistors (rf_stage and quad extracted) and the model's testbench, and reads the sign-off points from the CI run above. Each plot names its commit and source in its footer.
 
 ![Conversion gain across the band](datasheet/cg_band.png)
 
@@ -110,9 +134,20 @@ micromixer #(.NOISE_SEED(7)) mixer (.rf(rf), .lo(lo), .gain(gain), .if_p(if_p), 
 
 `rf` is the available RF voltage in volts (half the EMF of a 50 ohm source), `lo` any real LO waveform (only its sign is used), and `if_p` and `if_n` the IF outputs in volts about VCM_IF. The model steps every 1 ps (parameter STEP), so drive `rf` at that rate or finer. Set ADD_NOISE to 0 for distortion runs, because the model's noise in a 10 MHz bin is comparable with the IM3 products at -35 dBm per tone.
 
-model/micromixer_params.sv holds the typical corner. `signoff sim signoff/micromixer.toml model --corner slow_cold` writes the package of another corner into its run folder. The parameters of the three corners are:
+model/micromixer_params.sv holds the typical corner, copied by `make datasheet` from the CI run above. `signoff sim signoff/micromixer.toml model --corner slow_cold` writes the package of another corner into its run folder. The parameters of the three corners are:
 
-@PARAMS@
+| Parameter | Unit | typ HG | typ LG | slow_cold HG | slow_cold LG | fast_hot HG | fast_hot LG |
+|---|---|---|---|---|---|---|---|
+| G1 | S | 0.0192 | 0.0192 | 0.01916 | 0.01916 | 0.01904 | 0.01904 |
+| G3 | A/V³ | -0.1638 | -0.1638 | -0.1975 | -0.1974 | -0.1244 | -0.1244 |
+| K_LO |  | 0.9753 | 0.9753 | 0.9806 | 0.9806 | 0.9658 | 0.9658 |
+| R_T | ohm | 513.7 | 115.6 | 587.4 | 136.7 | 436.2 | 95.2 |
+| B3 | 1/A² | -2.293e+05 | -4.432e+04 | -2.099e+05 | -4.143e+04 | -2.433e+05 | -4.702e+04 |
+| F_IF | GHz | 1.687 | 3.655 | 1.458 | 3.430 | 1.935 | 3.765 |
+| VCM_IF | V | 1.438 | 1.441 | 1.121 | 1.125 | 1.769 | 1.772 |
+| NF_DSB | dB | 9.34 | 13.19 | 8.85 | 12.21 | 9.99 | 14.47 |
+
+G1 is the differential tail current per available RF volt, K_LO the normalised switching factor (π/2)·I_IF/I_RF, which is 1 for an ideal square wave, and R_T the differential transimpedance at 10 MHz. NF_DSB in low gain is the noise bench's estimate in that mode, which no row holds.
 
 The model bench (scripts/model.tcl) takes every parameter from block runs at the corner. G1 and K_LO come from a -40 dBm tone through bias, rf_stage, lo_buffer and quad with the LO running and X held at the IF stage's input level, and G3 from two tones at -35 and -30 dBm in the same circuit. R_T, F_IF and VCM_IF come from an AC run of if_tia. B3 comes from if_tia driven by the quad's own recorded output current, less the front end's own third order, because the IF stage cubes harder under that drive than under pure IF tones. NF_DSB comes from the noise bench in each mode.
 

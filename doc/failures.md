@@ -65,4 +65,4 @@ The first model bench took the IF stage's B3 from if_tia driven by two pure IF t
 
 ## Model bench without a figure under the tail-width fault
 
-In the first CI run of the model bench (commit 03ce916) the planted fault if_tail_width gave -11.7 dBm at typ and -13.3 dBm at slow_cold, but at fast_hot the bench stopped, because the starved IF stage's low-gain response stayed within 3 dB of its 10 MHz value up to the end of the 20 GHz sweep. The fault was therefore not counted as caught. A rerun of that deck showed 8.8 dB of peaking at 5.5 GHz and the -3 dB point at 35 GHz. The IF stage's AC sweep now runs to 200 GHz, the range of the loop bench, and the same fault gives -17.4 dBm at fast_hot (`signoff sim ... model --corner fast_hot` on a patched copy). The healthy IF stage's poles lie at 1.5 to 3.8 GHz, so its parameters did not move.
+In the first CI run of the model bench (commit 03ce916) the planted fault if_tail_width gave -14.1 dBm at typ and -13.3 dBm at slow_cold, but at fast_hot the bench stopped, because the starved IF stage's low-gain response stayed within 3 dB of its 10 MHz value up to the end of the 20 GHz sweep. The fault was therefore not counted as caught. A rerun of that deck showed 8.8 dB of peaking at 5.5 GHz and the -3 dB point at 35 GHz. The IF stage's AC sweep now runs to 200 GHz, the range of the loop bench, and the same fault gives -17.4 dBm at fast_hot, first in `signoff sim ... model --corner fast_hot` on a patched copy and then in the CI run on commit 44da848. The healthy IF stage's poles lie at 1.5 to 3.8 GHz. With the longer sweep F_IF_HG at typ moved from 1.686808 to 1.686791 GHz and no figure of a row changed.
