@@ -1,6 +1,7 @@
 # Datasheet plots
 
 source [file join [file dirname [file normalize [info script]]] crossings.tcl]
+source [file join [file dirname [file normalize [info script]]] rffit.tcl]
 
 namespace eval datasheet {
     variable available 3.1623e-3
@@ -93,40 +94,10 @@ proc datasheet::read_wave {path header} {
     list $scale $values
 }
 
-# Take the amplitude of one tone by a DFT over whole periods
-# The last sample closes the window and repeats the first phase, so it is left out.
+# Take the amplitude of one tone by the model bench's DFT over whole periods
 proc datasheet::tone {wave frequency} {
     lassign $wave times values
-    set count [expr {[llength $times] - 1}]
-    if {$count < 8} {
-        error "tone: too few samples for a DFT"
-    }
-    set start [lindex $times 0]
-    set span [expr {[lindex $times end] - $start}]
-    if {$span <= 0} {
-        error "tone: the window does not move forward in time"
-    }
-    set step [expr {$span / $count}]
-    set periods [expr {$span * $frequency}]
-    if {abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
-        error "tone: [format %.6g $span] s holds [format %.6g $periods] periods of [format %.6g $frequency] Hz, not a whole number"
-    }
-
-    # Sum against a cosine and a sine on the uniform grid
-    set cosine 0.0
-    set sine 0.0
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    for {set index 0} {$index < $count} {incr index} {
-        set time [lindex $times $index]
-        if {abs($time - ($start + $index * $step)) > 1e-3 * $step} {
-            error "tone: sample $index at $time s is off the uniform grid"
-        }
-        set value [lindex $values $index]
-        set phase [expr {$omega * ($time - $start)}]
-        set cosine [expr {$cosine + $value * cos($phase)}]
-        set sine [expr {$sine + $value * sin($phase)}]
-    }
-    expr {2.0 * hypot($cosine, $sine) / $count}
+    rffit::magnitude [rffit::phasor $times $values $frequency]
 }
 
 # Give the gain in dB of an IF amplitude over the available RF amplitude

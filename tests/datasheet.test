@@ -33,13 +33,13 @@ test tone-known {each tone's amplitude is found, with no leak into an empty bin}
 
 test tone-partial {a window that holds no whole number of periods fails} -body {
     datasheet::tone [wave 30e-9 0.1e-9 1001] 105e6
-} -returnCodes error -match glob -result {*not a whole number}
+} -returnCodes error -match glob -result {*not whole periods*}
 
 test tone-grid {a sample off the uniform grid fails} -body {
     lassign [wave 30e-9 0.1e-9 1001] times values
     lset times 500 [expr {[lindex $times 500] + 0.03e-9}]
     datasheet::tone [list $times $values] 100e6
-} -returnCodes error -match glob -result {*off the uniform grid}
+} -returnCodes error -match glob -result {*not evenly spaced*}
 
 test wave-case {a wrdata file is read and a 31.623 mV tone gives 20 dB over -40 dBm} -body {
     set signal [datasheet::read_wave [file join $cases wave.txt] "time vd"]
