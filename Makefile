@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim signoff crossings datasheet test unit model clean
+.PHONY: all netlist layout sim signoff crossings mismatch datasheet test unit model clean
 
 all: netlist layout
 
@@ -58,6 +58,12 @@ signoff: netlist layout
 crossings: netlist layout
 	-signoff run crossings/crossings.toml --only spec
 	tclsh scripts/crossings.tcl crossings/crossings.toml build/signoff/crossings doc/crossings.md "make crossings"
+
+# Run the conversion bench over 300 mismatch samples at typ, outside CI, and write their yield
+# A sample outside a limit still gets its table, so signoff's verdict does not stop make here.
+mismatch: netlist layout
+	-signoff run mismatch/mismatch.toml --only spec
+	tclsh scripts/mismatch.tcl mismatch/mismatch.toml build/signoff/mismatch doc/mismatch.md "make mismatch"
 
 # Take the model's typical parameters from the last sign-off run, then run the datasheet's benches at
 # typ, two at a time, and draw its plots into doc/datasheet/, outside CI
