@@ -88,6 +88,38 @@ C {sg13g2_pr/cap_cmim.sym} 4000 100 0 0 {name=C4 model=cap_cmim w=36u l=36u m=1 
 C {lab_pin.sym} 4000 70 0 0 {name=l49 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 4000 130 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {about 2 pF} 4100 88 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4500 -200 0 0 {name=R4 w=0.5u l=365u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4500 -230 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4500 -170 0 0 {name=l52 sig_type=std_logic lab=floor}
+T {about 190 kohm: a floor of 4 to 12 uA into M1 while IREF is absent,
+0.1 to 0.25 of the normal bias, keeps Q1 and Q4 at 1.35 V or less} 4600 -212 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 100 0 0 {name=M7 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 70 0 1 {name=l53 sig_type=std_logic lab=floor}
+C {lab_pin.sym} 4480 100 0 0 {name=l54 sig_type=std_logic lab=on}
+C {lab_pin.sym} 4520 130 0 1 {name=l55 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 4520 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {floor switch, fully on below R4's current,
+gate 0.5 V or more under its source once IREF is present} 4600 88 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 100 0 0 {name=M8 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5020 70 0 1 {name=l57 sig_type=std_logic lab=on}
+C {lab_pin.sym} 4980 100 0 0 {name=l58 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 5020 130 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5020 100 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {0.1x copy of M1 senses the reference current} 5100 88 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5000 -200 0 0 {name=R5 w=0.5u l=960u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5000 -230 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5000 -170 0 0 {name=l62 sig_type=std_logic lab=on}
+T {about 490 kohm: M8 pulls ON low above 17 to 27 uA of reference,
+well under 50 uA, so IREF always turns the floor off;
+costs VDD/R5, about 5 uA, once IREF is present} 5100 -212 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 100 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5520 70 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5480 100 0 0 {name=l64 sig_type=std_logic lab=on}
+C {lab_pin.sym} 5520 130 0 1 {name=l65 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 5520 100 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {follower lifts VB1 with VDD while the mirrors still charge NB,
+so Q1 conducts and holds the tails down during the ramp;
+off (gate 1.3 V under VB1) once IREF is present} 5600 88 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -480 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -440 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -400 0 0 {name=p3 lab=IREF}

@@ -66,3 +66,11 @@ The first model bench took the IF stage's B3 from if_tia driven by two pure IF t
 ## Model bench without a figure under the tail-width fault
 
 In the first CI run of the model bench (commit 03ce916) the planted fault if_tail_width gave -14.1 dBm at typ and -13.3 dBm at slow_cold, but at fast_hot the bench stopped, because the starved IF stage's low-gain response stayed within 3 dB of its 10 MHz value up to the end of the 20 GHz sweep. The fault was therefore not counted as caught. A rerun of that deck showed 8.8 dB of peaking at 5.5 GHz and the -3 dB point at 35 GHz. The IF stage's AC sweep now runs to 200 GHz, the range of the loop bench, and the same fault gives -17.4 dBm at fast_hot, first in `signoff sim ... model --corner fast_hot` on a patched copy and then in the CI run on commit 44da848. The healthy IF stage's poles lie at 1.5 to 3.8 GHz. With the longer sweep F_IF_HG at typ moved from 1.686808 to 1.686791 GHz and no figure of a row changed.
+
+## Q1 and Q4 over 1.5 V while IREF is late
+
+In the power-up bench (`signoff sim signoff/micromixer.toml powerup --corner C --samples 0 --at vdd=2.25,2.75`, VDD ramped in 1 us and IREF 1 us later) on the circuit of commit d969b66, Q1 reached 2.17 V at typ and 2.5 V, and before IREF arrived 1.70 and 2.20 V at slow_cold and 1.94 and 2.44 V at fast_hot at the two supply ends, with Q4 about 0.1 V under Q1. With no IREF nothing conducts: VB1 stays at 20 to 30 mV in the transient (an operating point had suggested 0.56 to 0.83 V), and the tails float up under quad bases held at VDD. A floor of 4 to 12 uA from VDD through R4 and the switch M7 into the reference diode, 0.1 to 0.25 of the normal bias, brings the settled state without IREF to 1.33 V or less, and M8 with R5 turns M7 off once the reference passes 17 to 27 uA. With the floor alone the largest Vce was still 1.47 to 1.94 V, reached during the VDD ramp, because the floor needs about 0.4 us to charge the 3 pF on NB and then the 4 pF on VB1 while VBQ and the tails follow VDD at once. The follower M9, whose gate shares M7's, lifts VB1 with VDD during the ramp. The largest Vce is now 0.96 to 1.34 V over the three corners and both supply ends, and once IREF is present the change draws only R5's 4.6 uA at typ (21.376 mW in the conversion bench at typ against 21.365 mW without it).
+
+## Power-up bench operating point at fast_hot
+
+In the first power-up runs at fast_hot, the operating point at t = 0, with every source at zero, sent the npn13G2 self-heating limiter a NaN ("The temperature limiting function received NaN") and needed dynamic gmin stepping before the transient began. The bench now starts its transient with uic from the all-zero state, which is the true state before the ramp. The figures did not move.
