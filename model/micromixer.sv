@@ -9,18 +9,24 @@ module micromixer #(
 
   parameter real G1_HG = micromixer_params::G1_HG,
   parameter real G3_HG = micromixer_params::G3_HG,
+  parameter real V_TURN_HG = micromixer_params::V_TURN_HG,
   parameter real K_LO_HG = micromixer_params::K_LO_HG,
   parameter real R_T_HG = micromixer_params::R_T_HG,
   parameter real B3_HG = micromixer_params::B3_HG,
+  parameter real I_TURN_HG = micromixer_params::I_TURN_HG,
+  parameter real V_CLIP_HG = micromixer_params::V_CLIP_HG,
   parameter real F_IF_HG = micromixer_params::F_IF_HG,
   parameter real VCM_IF_HG = micromixer_params::VCM_IF_HG,
   parameter real NF_DSB_HG = micromixer_params::NF_DSB_HG,
 
   parameter real G1_LG = micromixer_params::G1_LG,
   parameter real G3_LG = micromixer_params::G3_LG,
+  parameter real V_TURN_LG = micromixer_params::V_TURN_LG,
   parameter real K_LO_LG = micromixer_params::K_LO_LG,
   parameter real R_T_LG = micromixer_params::R_T_LG,
   parameter real B3_LG = micromixer_params::B3_LG,
+  parameter real I_TURN_LG = micromixer_params::I_TURN_LG,
+  parameter real V_CLIP_LG = micromixer_params::V_CLIP_LG,
   parameter real F_IF_LG = micromixer_params::F_IF_LG,
   parameter real VCM_IF_LG = micromixer_params::VCM_IF_LG,
   parameter real NF_DSB_LG = micromixer_params::NF_DSB_LG
@@ -37,13 +43,16 @@ module micromixer #(
   localparam real F_IMAGE = 1.5e9;
 
   // Select the mode's parameters
-  real g1, g3, k_lo, r_t, b3, f_if, vcm_if, nf_dsb;
+  real g1, g3, v_turn, k_lo, r_t, b3, i_turn, v_clip, f_if, vcm_if, nf_dsb;
 
   assign g1 = gain ? G1_HG : G1_LG;
   assign g3 = gain ? G3_HG : G3_LG;
+  assign v_turn = gain ? V_TURN_HG : V_TURN_LG;
   assign k_lo = gain ? K_LO_HG : K_LO_LG;
   assign r_t = gain ? R_T_HG : R_T_LG;
   assign b3 = gain ? B3_HG : B3_LG;
+  assign i_turn = gain ? I_TURN_HG : I_TURN_LG;
+  assign v_clip = gain ? V_CLIP_HG : V_CLIP_LG;
   assign f_if = gain ? F_IF_HG : F_IF_LG;
   assign vcm_if = gain ? VCM_IF_HG : VCM_IF_LG;
   assign nf_dsb = gain ? NF_DSB_HG : NF_DSB_LG;
@@ -66,9 +75,20 @@ module micromixer #(
   localparam real A1 = 2.0 * (WARP ** 2 - 1.0) * NORM;
   localparam real A2 = (1.0 - $sqrt(2.0) * WARP + WARP ** 2) * NORM;
 
-  real v, noise, spare, radius, angle, i_rf;
+  // Bound each cube with the same first and third order terms
+  // A compressive cube becomes limit*tanh(linear*x/limit) with limit = sqrt(linear^3/(3*|cubic|)). An expansive
+  // one follows the cube up to the turn that its block run showed and holds its value beyond.
+  bit front_compressive, if_compressive;
+  real front_limit, if_limit;
+
+  assign front_compressive = g1 * g3 < 0.0;
+  assign front_limit = front_compressive ? $sqrt(g1 ** 3 / (-3.0 * g3)) : 0.0;
+  assign if_compressive = b3 < 0.0;
+  assign if_limit = if_compressive ? $sqrt(1.0 / (-3.0 * b3)) : 0.0;
+
+  real v, held, noise, spare, radius, angle, i_rf;
   real lo_last, fraction, commutation, i_mix;
-  real i_if, z1, z2, v_static, v_if;
+  real i_if, z1, z2, v_static, v_if, v_out;
   bit spare_ready;
   integer seed;
 
@@ -100,7 +120,12 @@ module micromixer #(
 
       // Apply the RF stage
       v = rf + noise_sigma * noise;
-      i_rf = g1 * v + g3 * v ** 3;
+      if (front_compressive) begin
+        i_rf = front_limit * $tanh(g1 * v / front_limit);
+      end else begin
+        held = v > v_turn ? v_turn : (v < -v_turn ? -v_turn : v);
+        i_rf = g1 * held + g3 * held ** 3;
+      end
 
       // Commutate, with the LO edge placed inside the step by linear interpolation
       // A square wave sampled on the step repeats every 10 ns and puts spurs on the IM3 products.
@@ -118,11 +143,17 @@ module micromixer #(
       z1 = B1 * i_mix - A1 * i_if + z2;
       z2 = B2 * i_mix - A2 * i_if;
 
-      // Apply the IF stage and its pole
-      v_static = r_t * (i_if + b3 * i_if ** 3);
+      // Apply the IF stage and its pole, then clip at the stage's swing
+      if (if_compressive) begin
+        v_static = r_t * if_limit * $tanh(i_if / if_limit);
+      end else begin
+        held = i_if > i_turn ? i_turn : (i_if < -i_turn ? -i_turn : i_if);
+        v_static = r_t * (held + b3 * held ** 3);
+      end
       v_if = v_if + pole * (v_static - v_if);
-      if_p = vcm_if + v_if / 2.0;
-      if_n = vcm_if - v_if / 2.0;
+      v_out = v_if > v_clip ? v_clip : (v_if < -v_clip ? -v_clip : v_if);
+      if_p = vcm_if + v_out / 2.0;
+      if_n = vcm_if - v_out / 2.0;
     end
   end
 

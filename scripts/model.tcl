@@ -27,6 +27,12 @@ set corner $::env(SIGNOFF_CORNER)
 set benches [file join $root benches]
 set modes {hg 1 lg 0}
 set backoffs {35 30}
+
+# Levels of the front end's sweep in dBm, of the IF stage's tone in amperes, and of the whole mixer's tone in dBm
+# The whole mixer's small-signal gain is taken at -30 dBm, the first level of the model's own sweep.
+set sweep_powers {-22 -19 -16 -13 -10 -7 -4 -1 2 5}
+set swing_amplitudes {0.5m 0.7m 1m 1.4m 2m 2.8m 4m 5.6m 8m}
+set tone_powers {-30 -10 -4}
 set results {}
 
 # Available volts of a tone at this power in dBm
@@ -224,6 +230,42 @@ proc front_end_submit {mode level} {
         [list front_tone_done $mode]
     jobs::submit if_ac_$mode 1 [set_params [deck [file join $::benches model if_ac.sp]] $currents] \
         [list if_ac_done $mode]
+
+    set text [set_params [deck [file join $::benches model front_sweep.sp]] [list x_level $x_level]]
+    jobs::submit front_sweep_$mode 1 [rffit::set_foreach $text power $::sweep_powers] [list front_sweep_done $mode]
+    set quiescent [expr {sqrt([result iq_p_$mode] * [result iq_n_$mode])}]
+    set text [set_params [deck [file join $::benches model if_swing.sp]] [list gain_level $level iq $quiescent]]
+    jobs::submit if_swing_$mode 1 [rffit::set_foreach $text amplitude $::swing_amplitudes] [list if_swing_done $mode]
+}
+
+# Take the front end's gain at each level, and V_TURN where it is highest
+# The turn bounds an expansive G3 only. A compressive front end has its highest gain at the first level.
+proc front_sweep_done {mode directory} {
+    set gains {}
+    foreach power $::sweep_powers {
+        lassign [rffit::read_wrdata [file join $directory front_sweep_$power.txt] 2 1000] times values
+        set current [rffit::magnitude [rffit::phasor $times $values 100e6]]
+        lappend gains [decibels [expr {$current / [available $power]}]]
+    }
+    record front_sweep_$mode $gains
+    lassign [rffit::peak $::sweep_powers $gains] power gain where
+    record V_TURN_$mode [available $power]
+    progress [format "%s: front end gain highest at %.2f dBm (%s of the sweep), %.2f dB of IF current per available volt" \
+        $mode $power $where $gain]
+}
+
+# Take V_CLIP from the IF stage's largest tone, and I_TURN where its gain is highest
+# The waveform's own peak lies higher than the clip, but a clip there left the model's overdriven tone 1 dB above
+# the stage's. The turn bounds an expansive B3 only.
+proc if_swing_done {mode directory} {
+    set swing [rffit::if_swing $directory $::swing_amplitudes]
+    foreach {name key} {V_CLIP v_clip I_TURN i_turn if_peak peak} {
+        record ${name}_$mode [dict get $swing $key]
+    }
+    progress [format "%s: IF tone at most %.1f mV (%s of the drives), waveform peak %.1f mV, V_CLIP %.1f mV,\
+        gain highest at %.3f mA (%s)" $mode [expr {[dict get $swing tone] * 1e3}] [dict get $swing clip] \
+        [expr {[dict get $swing peak] * 1e3}] [expr {[dict get $swing v_clip] * 1e3}] \
+        [expr {[dict get $swing i_turn] * 1e3}] [dict get $swing turn]]
 }
 
 # Take G1 from the tail current and K_LO from the output current over it, at -40 dBm
@@ -254,10 +296,11 @@ proc front_two_tone_done {mode backoff directory} {
         $mode $backoff [expr {$tone * 1e6}] [decibels [expr {$product / $tone}]]]
 
     # Play the recording back into the IF stage, and drive it with pure tones of the same size
+    set name playback_${mode}_m$backoff
+    file mkdir [file join $::folder $name]
+    rffit::write_table [file join $::folder $name quad_current.txt] $times $quad_p $quad_n
     set text [set_params [deck [file join $::benches model if_playback.sp]] [list gain_level [dict get $::modes $mode]]]
-    set text [rffit::set_pwl $text iquad_p $times $quad_p]
-    set text [rffit::set_pwl $text iquad_n $times $quad_n]
-    jobs::submit playback_${mode}_m$backoff 0 $text [list playback_done $mode $backoff $phasors]
+    jobs::submit $name 0 $text [list playback_done $mode $backoff $phasors]
     set currents [list gain_level [dict get $::modes $mode] iq_p [result iq_p_$mode] iq_n [result iq_n_$mode] \
         tone_amp $tone]
     jobs::submit if_${mode}_m$backoff 2 [set_params [deck [file join $::benches model if_two_tone.sp]] $currents] \
@@ -346,13 +389,36 @@ proc noise_done {mode directory} {
 }
 
 # Whole mixer and noise runs, after the block runs that the operating point starts
+# The two-tone run is the longest of them, so it goes ahead of the rest to keep it from ending last.
 proc mixer_submit {} {
-    jobs::submit two_tone_lg 2 [low_gain_only [deck [file join $::benches two_tone.sp]]] two_tone_done
+    jobs::submit two_tone_lg 1 [low_gain_only [deck [file join $::benches two_tone.sp]]] two_tone_done
     jobs::submit conversion 2 [deck [file join $::benches conversion.sp]] conversion_done
     foreach {mode level} $::modes {
         jobs::submit noise_$mode 2 [set_params [deck [file join $::benches noise.sp]] [list gain_level $level]] \
             [list noise_done $mode]
+        foreach power $::tone_powers {
+            set text [set_params [deck [file join $::benches model mixer_tone.sp]] \
+                [list gain_level $level rf_emf [expr {2.0 * [available $power]}]]]
+            jobs::submit mixer_${mode}_[level_name $power] 2 $text [list mixer_tone_done $mode $power]
+        }
     }
+}
+
+# Name of a level in dBm as the figures spell it: m10 for -10, p2 for +2
+proc level_name {power} {
+    if {$power < 0} {
+        return m[expr {-$power}]
+    }
+    expr {$power > 0 ? "p$power" : "0"}
+}
+
+# Whole mixer's conversion gain at one level, by the DFT that the compression benches use
+proc mixer_tone_done {mode power directory} {
+    lassign [rffit::read_wrdata [file join $directory mixer_tone.txt] 2 1000] times values
+    set amplitude [rffit::magnitude [rffit::phasor $times $values 100e6]]
+    record transistors_cg_${mode}_[level_name $power] [decibels [expr {$amplitude / [available $power]}]]
+    progress [format "%s: whole mixer at %d dBm, IF %.2f mV, conversion gain %.3f dB" $mode $power \
+        [expr {$amplitude * 1e3}] [result transistors_cg_${mode}_[level_name $power]]]
 }
 
 proc conversion_done {directory} {
@@ -383,7 +449,7 @@ foreach {mode level} $modes {
     set suffix [string toupper $mode]
     dict set values G1_$suffix [result G1_$mode]
     dict set values G3_$suffix [expr {[result G1_$mode] * [result front_ratio_$mode]}]
-    foreach name {K_LO R_T B3 F_IF NF_DSB} {
+    foreach name {V_TURN K_LO R_T B3 I_TURN V_CLIP F_IF NF_DSB} {
         dict set values ${name}_$suffix [result ${name}_$mode]
     }
     dict set values VCM_IF_$suffix [result vcm_if_$mode]
@@ -420,6 +486,23 @@ foreach {mode level} $modes {
     puts [format "b3_pure_%s = %.6e" $mode [result b3_pure_$mode]]
     puts [format "if_iip3_%s_dbm = %.3f" $mode $if_iip3]
     puts [format "cg_%s_params_db = %.3f" $mode [decibels $gain]]
+    puts [format "if_peak_%s_v = %.4f" $mode [result if_peak_$mode]]
+
+    # Compare the front end's own compression with the bounded form's, both against the gain at -40 dBm
+    set linear [dict get $values G1_$suffix]
+    set reference [decibels [expr {2.0 / $pi * [dict get $values K_LO_$suffix] * $linear}]]
+    foreach power {-10 -4} {
+        set index [lsearch -exact $sweep_powers $power]
+        if {$index < 0} {
+            fail "the front end's sweep has no level at $power dBm"
+        }
+        set bounded [rffit::describing $linear [dict get $values G3_$suffix] [dict get $values V_TURN_$suffix] \
+            [available $power]]
+        puts [format "front_compression_%s_%s_db = %.3f" $mode [level_name $power] \
+            [expr {[lindex [result front_sweep_$mode] $index] - $reference}]]
+        puts [format "front_bounded_compression_%s_%s_db = %.3f" $mode [level_name $power] \
+            [decibels [expr {$bounded / $linear}]]]
+    }
 }
 
 # Run the model's testbench on these parameters
@@ -462,3 +545,33 @@ puts [format "iip3_lg_m30_transistors_dbm = %.4f" [result transistors_iip3_lg_m3
 puts [format "im3_slope_lg_transistors = %.4f" [result transistors_im3_slope_lg]]
 puts [format "iip3_lg_transistors_dbm = %.4f" [result transistors_iip3_lg_dbm]]
 puts [format "iip3_lg_excess_db = %.4f" [expr {[dict get $model iip3_lg_dbm] - [result transistors_iip3_lg_dbm]}]]
+
+# Compare the model's single-tone sweep with the whole mixer's compression on transistors
+# Compression is the conversion gain at a level less the small-signal gain, taken at -30 dBm in both.
+set sweep_levels {}
+for {set power -30} {$power <= 0} {incr power 2} {
+    lappend sweep_levels $power
+}
+foreach mode {hg lg} {
+    set sweep_names [lmap power $sweep_levels {format sweep_%s_%s_db $mode [level_name $power]}]
+    if {[catch {rffit::log_figures $tb_log $sweep_names} figures]} {
+        fail "model testbench: $figures"
+    }
+    set gains [lmap name $sweep_names {dict get $figures $name}]
+    lassign [rffit::compression $sweep_levels $gains] step_min p1db
+    puts [format "model_step_min_%s_db = %.4f" $mode $step_min]
+    if {$p1db eq ""} {
+        progress "$mode: the model's input P1dB is not reached by 0 dBm"
+    } else {
+        puts [format "model_p1db_%s_dbm = %.3f" $mode $p1db]
+    }
+    set small [result transistors_cg_${mode}_m30]
+    foreach power {-10 -4} {
+        set name [level_name $power]
+        set model_compression [expr {[dict get $figures sweep_${mode}_${name}_db] - [lindex $gains 0]}]
+        set transistors_compression [expr {[result transistors_cg_${mode}_$name] - $small}]
+        puts [format "model_compression_%s_%s_db = %.4f" $mode $name $model_compression]
+        puts [format "transistors_compression_%s_%s_db = %.4f" $mode $name $transistors_compression]
+        puts [format "compression_err_%s_%s_db = %.4f" $mode $name [expr {$model_compression - $transistors_compression}]]
+    }
+}

@@ -2,8 +2,9 @@
 
 namespace eval rffit {
     namespace export number read_wrdata window phasor magnitude cubic_fit playback_fit switching_factor corner \
-        worse log_figures write_package complete_deck set_pwl set_param dbm
-    variable parameters {G1 G3 K_LO R_T B3 F_IF VCM_IF NF_DSB}
+        worse log_figures write_package complete_deck write_table set_param set_foreach dbm bounded describing \
+        peak compression spice_number if_swing
+    variable parameters {G1 G3 V_TURN K_LO R_T B3 I_TURN V_CLIP F_IF VCM_IF NF_DSB}
 }
 
 # Check one value as a finite number and return it as a double
@@ -302,7 +303,7 @@ proc rffit::log_figures {path names} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|.*error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open input file}
+    set pattern {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|.*error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|^Undefined parameter|Unable to open input file|cannot open file}
     foreach line [split $text \n] {
         if {[regexp $pattern $line]} {
             error "log_figures: $path reports: [string trim $line]"
@@ -358,25 +359,31 @@ proc rffit::complete_deck {text folder header netlist} {
     join $out \n
 }
 
-# Replace a deck's source line of one name, which must be there exactly once, by a PWL of these samples
-# The source keeps its nodes. Values are printed with ten digits, so that the rounding lies far under the IM3 products.
-proc rffit::set_pwl {text name times values} {
-    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
-        error "set_pwl: needs matching time and value lists of two or more samples"
+# Write samples as a table of time and one column per signal, for an XSPICE filesource
+# Values are printed with ten digits, so that the rounding lies far under the IM3 products.
+proc rffit::write_table {path times args} {
+    if {[llength $times] < 2 || ![llength $args]} {
+        error "write_table: needs two or more samples and one column or more"
     }
-    set pattern "(?n)^$name\\s+(\\S+)\\s+(\\S+)\\s+pwl\\(.*\\)\\s*$"
-    set count [regexp -all -nocase $pattern $text]
-    if {$count != 1} {
-        error "set_pwl: the deck has $count PWL sources $name, not one"
+    foreach column $args {
+        if {[llength $column] != [llength $times]} {
+            error "write_table: a column of [llength $column] samples against [llength $times] times"
+        }
     }
-    regexp -nocase $pattern $text line positive negative
-    set lines [list "$name $positive $negative pwl("]
-    foreach time $times value $values {
-        lappend lines [format "+ %.10e %.10e" [number $time] [number $value]]
+    set lines {}
+    set index 0
+    foreach time $times {
+        set line [format %.10e [number $time]]
+        foreach column $args {
+            append line [format " %.10e" [number [lindex $column $index]]]
+        }
+        lappend lines $line
+        incr index
     }
-    lappend lines "+ )"
-    set start [string first $line $text]
-    string replace $text $start [expr {$start + [string length $line] - 1}] [join $lines \n]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
 }
 
 # Set a deck's .param line of one name, which must be there exactly once
@@ -388,4 +395,167 @@ proc rffit::set_param {text name value} {
     }
     regsub $pattern $text ".param $name=$value" text
     return $text
+}
+
+# Set a deck's foreach line over one variable, which must be there exactly once
+proc rffit::set_foreach {text name values} {
+    set pattern "(?n)^(\\s*)foreach\\s+$name\\s+\\S.*$"
+    set count [regexp -all $pattern $text]
+    if {$count != 1} {
+        error "set_foreach: the deck has $count lines foreach $name ..., not one"
+    }
+    if {![llength $values]} {
+        error "set_foreach: no values for $name"
+    }
+    regexp $pattern $text line indent
+    set start [string first $line $text]
+    string replace $text $start [expr {$start + [string length $line] - 1}] "${indent}foreach $name [join $values]"
+}
+
+# Bounded odd function with the small-signal terms linear*x + cubic*x^3, as the model applies it
+# A cubic of the sign opposite to the linear term becomes limit*tanh(linear*x/limit), which has the same first
+# and third order terms for limit = sqrt(|linear^3/(3*cubic)|). Any other cubic holds x at the turn.
+proc rffit::bounded {linear cubic turn x} {
+    if {$linear * $cubic < 0} {
+        set limit [expr {sqrt(abs($linear ** 3 / (3.0 * $cubic)))}]
+        return [expr {$limit * tanh($linear * $x / $limit)}]
+    }
+    set held [expr {max(-$turn, min($turn, $x))}]
+    expr {$linear * $held + $cubic * $held ** 3}
+}
+
+# Gain of the bounded function on a sine of this amplitude: its fundamental over the amplitude
+proc rffit::describing {linear cubic turn amplitude} {
+    set amplitude [number $amplitude]
+    if {$amplitude <= 0} {
+        error "describing: the amplitude must be positive, not $amplitude"
+    }
+    set count 720
+    set sum 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set angle [expr {2.0 * acos(-1) * ($index + 0.5) / $count}]
+        set sum [expr {$sum + [bounded $linear $cubic $turn [expr {$amplitude * sin($angle)}]] * sin($angle)}]
+    }
+    expr {2.0 * $sum / $count / $amplitude}
+}
+
+# Highest of a sampled curve: position and value at the vertex of the parabola through the best sample
+# and its neighbours, with where it lies (first, last or inside); an end sample is returned as it is
+proc rffit::peak {scale values} {
+    if {[llength $scale] < 3 || [llength $scale] != [llength $values]} {
+        error "peak: needs matching scale and value lists of three or more points"
+    }
+    set scale [lmap value $scale {number $value}]
+    set values [lmap value $values {number $value}]
+    foreach left [lrange $scale 0 end-1] right [lrange $scale 1 end] {
+        if {$right <= $left} {
+            error "peak: the scale does not rise at $right"
+        }
+    }
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $best]} {
+            set best $index
+        }
+    }
+    if {$best == 0} {
+        return [list [lindex $scale 0] [lindex $values 0] first]
+    }
+    if {$best == [llength $values] - 1} {
+        return [list [lindex $scale end] [lindex $values end] last]
+    }
+    lassign [lrange $scale [expr {$best - 1}] [expr {$best + 1}]] x0 x1 x2
+    lassign [lrange $values [expr {$best - 1}] [expr {$best + 1}]] y0 y1 y2
+
+    # Fit y = c0 + c1*(x - x1) + c2*(x - x1)^2 through the three points
+    set d0 [expr {$x0 - $x1}]
+    set d2 [expr {$x2 - $x1}]
+    set s0 [expr {($y0 - $y1) / $d0}]
+    set s2 [expr {($y2 - $y1) / $d2}]
+    set c2 [expr {($s2 - $s0) / ($d2 - $d0)}]
+    set c1 [expr {$s0 - $c2 * $d0}]
+    if {$c2 >= 0} {
+        return [list $x1 $y1 inside]
+    }
+    set offset [expr {-$c1 / (2.0 * $c2)}]
+    list [expr {$x1 + $offset}] [expr {$y1 + $c1 * $offset + $c2 * $offset ** 2}] inside
+}
+
+# Least step and input P1dB of a single-tone sweep, from its levels in dBm and conversion gains in dB
+# A step is the change of the output amplitude from one level to the next. P1dB is interpolated where the
+# gain first falls 1 dB under its value at the first level, and is empty if it never does.
+proc rffit::compression {powers gains} {
+    if {[llength $powers] < 2 || [llength $powers] != [llength $gains]} {
+        error "compression: needs matching level and gain lists of two or more points"
+    }
+    set powers [lmap value $powers {number $value}]
+    set gains [lmap value $gains {number $value}]
+    set reference [lindex $gains 0]
+    set step_min {}
+    set p1db {}
+    for {set index 1} {$index < [llength $powers]} {incr index} {
+        set power [lindex $powers $index]
+        set last_power [lindex $powers $index-1]
+        if {$power <= $last_power} {
+            error "compression: the levels do not rise at $power dBm"
+        }
+        set gain [lindex $gains $index]
+        set last_gain [lindex $gains $index-1]
+        set step [expr {$gain + $power - $last_gain - $last_power}]
+        if {$step_min eq "" || $step < $step_min} {
+            set step_min $step
+        }
+        set compression [expr {$gain - $reference}]
+        set last_compression [expr {$last_gain - $reference}]
+        if {$p1db eq "" && $compression <= -1.0} {
+            set p1db [expr {$last_power + ($power - $last_power) * (-1.0 - $last_compression)
+                / ($compression - $last_compression)}]
+        }
+    }
+    list $step_min $p1db
+}
+
+# Value of an ngspice number with no suffix or a scale suffix of m or u, as the decks' level lists are written
+proc rffit::spice_number {text} {
+    if {![regexp -nocase {^([-+0-9.e]+?)(m|u)?$} $text -> mantissa suffix]} {
+        error "spice_number: not a number: '$text'"
+    }
+    expr {[number $mantissa] * [dict get {"" 1.0 m 1e-3 u 1e-6} [string tolower $suffix]]}
+}
+
+# Bounds of the IF stage from its runs under a 100 MHz tone of each amplitude, one wrdata file a run
+# A hard clip at v_clip gives a fundamental of 4/pi*v_clip when overdriven, so v_clip is pi/4 of the largest tone,
+# which lies at the last drive if the tone still grows there (clip says where it lies: first, last or inside).
+# i_turn is the drive at which the tone's gain is highest, and turn says where that lies.
+# Returns a dict of v_clip, tone (the largest tone), clip, peak (the waveforms' largest magnitude), i_turn and turn.
+proc rffit::if_swing {folder amplitudes} {
+    if {[llength $amplitudes] < 3} {
+        error "if_swing: needs three drive levels or more"
+    }
+    set currents [lmap amplitude $amplitudes {spice_number $amplitude}]
+    set scale {}
+    set tones {}
+    set gains {}
+    set peak 0.0
+    foreach amplitude $amplitudes current $currents {
+        if {$current <= 0} {
+            error "if_swing: a drive of $amplitude A"
+        }
+        lassign [read_wrdata [file join $folder if_swing_$amplitude.txt] 2 100] times values
+        set tone [magnitude [phasor $times $values 100e6]]
+        if {$tone <= 0} {
+            error "if_swing: no IF tone at a drive of $amplitude A"
+        }
+        foreach value $values {
+            set peak [expr {max($peak, abs($value))}]
+        }
+        lappend scale [expr {20.0 * log10($current)}]
+        lappend tones [expr {20.0 * log10($tone)}]
+        lappend gains [expr {20.0 * log10($tone / $current)}]
+    }
+    lassign [peak $scale $tones] - largest clip
+    set tone [expr {10 ** ($largest / 20.0)}]
+    lassign [peak $scale $gains] level - turn
+    dict create v_clip [expr {acos(-1) / 4.0 * $tone}] tone $tone clip $clip peak $peak \
+        i_turn [expr {10 ** ($level / 20.0)}] turn $turn
 }

@@ -325,8 +325,8 @@ test package-write {the package holds every parameter of both modes} -body {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     file delete $path
-    list [llength $lines] [lindex $lines 2] [lindex $lines 4] [lindex $lines 19] [lindex $lines end]
-} -result {21 {package micromixer_params;} {  parameter real G1_HG = 1.000000e+00;} {  parameter real NF_DSB_LG = 1.600000e+01;} endpackage}
+    list [llength $lines] [lindex $lines 2] [lindex $lines 4] [lindex $lines 6] [lindex $lines 25] [lindex $lines end]
+} -result {27 {package micromixer_params;} {  parameter real G1_HG = 1.000000e+00;} {  parameter real V_TURN_HG = 3.000000e+00;} {  parameter real NF_DSB_LG = 2.200000e+01;} endpackage}
 
 test package-missing {a missing parameter fails} -body {
     rffit::write_package [file join [temporaryDirectory] params.sv] typ {G1_HG 1}
@@ -338,19 +338,6 @@ test deck-complete {the header and cells come after the title, and relative incl
     split [rffit::complete_deck $text /work/benches /run/header.spice /run/cells.spice] \n
 } -result {{* Title} {.include /run/header.spice} {.include /run/cells.spice} {.include /work/design/mixer.spice} {.include /work/benches/ports.inc} {.include /abs/at.inc} {vdd vdd 0 1}}
 
-test deck-pwl {a PWL source is replaced by the samples and keeps its nodes} -body {
-    set text "* Title\niquad_p xp 0 pwl(0 {iq_p} 130n {iq_p})\niquad_n xn 0 pwl(0 {iq_n} 130n {iq_n})\n.end"
-    split [rffit::set_pwl $text iquad_n {0 2e-12 4e-12} {6.0e-4 -6.1e-4 6.2e-4}] \n
-} -result {{* Title} {iquad_p xp 0 pwl(0 {iq_p} 130n {iq_p})} {iquad_n xn 0 pwl(} {+ 0.0000000000e+00 6.0000000000e-04} {+ 2.0000000000e-12 -6.1000000000e-04} {+ 4.0000000000e-12 6.2000000000e-04} {+ )} .end}
-
-test deck-pwl-missing {a deck without the source fails} -body {
-    rffit::set_pwl "* Title\niquad_p xp 0 pwl(0 1 1 1)\n" iquad_n {0 1} {0 0}
-} -returnCodes error -result {set_pwl: the deck has 0 PWL sources iquad_n, not one}
-
-test deck-pwl-garbled {a garbled sample fails} -body {
-    rffit::set_pwl "iquad_n xn 0 pwl(0 1 1 1)\n" iquad_n {0 1e-12} {6e-4 nan}
-} -returnCodes error -result {not a finite number: 'nan'}
-
 test deck-param {a .param line is set by name} -body {
     rffit::set_param ".param gain_level=1\n.param x_level=2.25\n" gain_level 0
 } -result ".param gain_level=0\n.param x_level=2.25\n"
@@ -358,5 +345,228 @@ test deck-param {a .param line is set by name} -body {
 test deck-param-missing {a deck without the .param line fails} -body {
     rffit::set_param ".param x_level=2.25\n" gain_level 0
 } -returnCodes error -result {set_param: the deck has 0 lines .param gain_level=..., not one}
+
+test deck-foreach {a foreach line is set by its variable, keeping its indent} -body {
+    rffit::set_foreach "* Title\n.control\n  foreach power -22 -19\n  foreach level 1 0\n.endc" power {-4 -1 2}
+} -result "* Title\n.control\n  foreach power -4 -1 2\n  foreach level 1 0\n.endc"
+
+test deck-foreach-missing {a deck without the foreach line fails} -body {
+    rffit::set_foreach "* Title\n.control\nforeach level 1 0\n.endc" power {-4}
+} -returnCodes error -result {set_foreach: the deck has 0 lines foreach power ..., not one}
+
+test deck-foreach-empty {an empty list of values fails} -body {
+    rffit::set_foreach "foreach power -22\n" power {}
+} -returnCodes error -result {set_foreach: no values for power}
+
+# Table for a filesource
+test table-write {a table holds the time and each column, ten digits each} -body {
+    set path [rffit::write_table [file join [temporaryDirectory] table.txt] {0 2e-12} {6.0e-4 -6.1e-4} {5e-4 5.5e-4}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    file delete $path
+    split [string trim $text] \n
+} -result {{0.0000000000e+00 6.0000000000e-04 5.0000000000e-04} {2.0000000000e-12 -6.1000000000e-04 5.5000000000e-04}}
+
+test table-columns {a column of another length fails} -body {
+    rffit::write_table [file join [temporaryDirectory] table.txt] {0 2e-12} {6.0e-4}
+} -returnCodes error -result {write_table: a column of 1 samples against 2 times}
+
+test table-garbled {a garbled sample fails} -body {
+    rffit::write_table [file join [temporaryDirectory] table.txt] {0 2e-12} {6e-4 nan}
+} -returnCodes error -result {not a finite number: 'nan'}
+
+# Bounded nonlinearities
+# Two tones at -35 and -30 dBm through the bounded form, fitted as a cubic: linear and cubic terms within 0.1 dB
+proc bounded_check {linear cubic turn scale} {
+    set levels {}
+    foreach power {-35 -30} {
+        set amplitude [expr {$scale * sqrt(2 * 50 * 1e-3 * 10 ** ($power / 10.0))}]
+        set function [list {time} [string map [list A $amplitude L $linear C $cubic T $turn] {
+            set x [expr {A * cos(2 * acos(-1) * 100e6 * ($time - 12e-9))
+                         + A * cos(2 * acos(-1) * 110e6 * ($time - 12e-9))}]
+            rffit::bounded L C T $x
+        }]]
+        lassign [sample 0.5e-9 200 $function] times values
+        set level [list $amplitude]
+        foreach frequency {100e6 110e6 90e6 120e6} {
+            lappend level [rffit::phasor $times $values $frequency]
+        }
+        lappend levels $level
+    }
+    lassign [rffit::cubic_fit $levels] a1 a3
+    list [expr {abs(20 * log10($a1 / $linear)) < 0.1}] [expr {abs(20 * log10($a3 / $cubic)) < 0.1}] \
+        [expr {$a3 < 0 ? "-" : "+"}]
+}
+
+test bounded-compressive {G1 and a compressive G3 come back from the tanh form within 0.1 dB} -body {
+    bounded_check 0.0192 -0.1638 0.3 1.0
+} -result {1 1 -}
+
+test bounded-expansive {G1 and an expansive G3 come back from the held cube within 0.1 dB} -body {
+    bounded_check 0.0192 0.1638 0.3 1.0
+} -result {1 1 +}
+
+test bounded-if-compressive {the IF stage's B3 comes back from its tanh form within 0.1 dB} -body {
+    bounded_check 1.0 -2.29e5 1e-3 0.00678
+} -result {1 1 -}
+
+test bounded-if-expansive {an expansive B3 comes back from its held cube within 0.1 dB} -body {
+    bounded_check 1.0 2.29e5 1e-3 0.00678
+} -result {1 1 +}
+
+test bounded-limit {a compressive cube saturates at sqrt(G1^3/(3|G3|)), an expansive one at its turn, both odd} -body {
+    list [format %.4e [rffit::bounded 0.02 -0.5 0.1 10.0]] [format %.4e [rffit::bounded 0.02 -0.5 0.1 -10.0]] \
+        [format %.4e [rffit::bounded 0.02 0.5 0.1 5.0]] [format %.4e [rffit::bounded 0.02 0.5 0.1 -5.0]]
+} -result {2.3094e-03 -2.3094e-03 2.5000e-03 -2.5000e-03}
+
+test describing-cube {a cube under its turn has the gain G1 + 3/4*G3*A^2} -body {
+    format %.6f [rffit::describing 0.02 0.5 1.0 0.1]
+} -result 0.023750
+
+test describing-tanh {the tanh form compresses by 1.81 dB at G1*A = I_S} -body {
+    set limit [expr {sqrt(0.02 ** 3 / (3 * 0.5))}]
+    format %.2f [expr {20 * log10([rffit::describing 0.02 -0.5 0.1 [expr {$limit / 0.02}]] / 0.02)}]
+} -result -1.81
+
+test describing-zero {a zero amplitude fails} -body {
+    rffit::describing 0.02 -0.5 0.1 0.0
+} -returnCodes error -result {describing: the amplitude must be positive, not 0.0}
+
+# Highest point of a curve
+test peak-parabola {the vertex of a sampled parabola is found between its samples} -body {
+    set scale {-22 -19 -16 -13 -10}
+    set values [lmap x $scale {expr {4.0 - 0.05 * ($x + 17.2) ** 2}}]
+    lassign [rffit::peak $scale $values] position value where
+    list [format %.3f $position] [format %.3f $value] $where
+} -result {-17.200 4.000 inside}
+
+test peak-uneven {the vertex is found on an uneven scale} -body {
+    set scale {1 2 4 7}
+    set values [lmap x $scale {expr {-1.0 * ($x - 3.5) ** 2}}]
+    lassign [rffit::peak $scale $values] position value where
+    list [format %.3f $position] [format %.3f $value] $where
+} -result {3.500 0.000 inside}
+
+test peak-ends {a curve that falls from its first point or rises to its last gives that point, in both orders} -body {
+    list [rffit::peak {1 2 3} {5.0 4.0 1.0}] [rffit::peak {1 2 3} {1.0 4.0 5.0}]
+} -result {{1.0 5.0 first} {3.0 5.0 last}}
+
+test peak-garbled {a garbled value fails} -body {
+    rffit::peak {1 2 3} {1.0 nan 2.0}
+} -returnCodes error -result {not a finite number: 'nan'}
+
+test peak-short {fewer than three points fail} -body {
+    rffit::peak {1 2} {1.0 2.0}
+} -returnCodes error -result {peak: needs matching scale and value lists of three or more points}
+
+test peak-scale {a scale that does not rise fails} -body {
+    rffit::peak {1 3 2} {1.0 2.0 1.5}
+} -returnCodes error -result {peak: the scale does not rise at 2.0}
+
+# Compression of a single-tone sweep
+test compression-known {the least step and the P1dB of a known sweep} -body {
+    lassign [rffit::compression {-30 -28 -26 -24} {15.0 14.8 14.2 12.2}] step_min p1db
+    list [format %.2f $step_min] [format %.3f $p1db]
+} -result {0.00 -25.800}
+
+test compression-order {the least step is found at either end of the sweep} -body {
+    list [format %.2f [lindex [rffit::compression {-4 -2 0 2} {5.0 1.0 -1.0 -3.0}] 0]] \
+        [format %.2f [lindex [rffit::compression {-4 -2 0 2} {5.0 4.0 3.0 -1.0}] 0]]
+} -result {-2.00 -2.00}
+
+test compression-none {a sweep that never falls 1 dB has no P1dB} -body {
+    lindex [rffit::compression {-30 -28 -26} {15.0 14.9 14.5}] 1
+} -result {}
+
+test compression-garbled {a garbled gain fails} -body {
+    rffit::compression {-30 -28} {15.0 inf}
+} -returnCodes error -result {not a finite number: 'inf'}
+
+test compression-lengths {levels and gains of different lengths fail} -body {
+    rffit::compression {-30 -28 -26} {15.0 14.9}
+} -returnCodes error -result {compression: needs matching level and gain lists of two or more points}
+
+test compression-falling {levels that do not rise fail} -body {
+    rffit::compression {-30 -30} {15.0 14.9}
+} -returnCodes error -result {compression: the levels do not rise at -30.0 dBm}
+
+# IF stage's bounds from its runs under a large tone
+test spice-number {numbers with and without a scale suffix} -body {
+    list [rffit::spice_number 0.5m] [rffit::spice_number 8m] [rffit::spice_number 3u] [rffit::spice_number 2]
+} -result {0.0005 0.008 3e-6 2.0}
+
+test spice-number-garbled {text with another suffix fails} -body {
+    rffit::spice_number 2k
+} -returnCodes error -result {spice_number: not a number: '2k'}
+
+# Write one run's wrdata file: a 100 MHz tone and its third harmonic, 10 ns at 5 ps
+proc swing_file {folder amplitude tone} {
+    set lines {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {1e-8 + $index * 5e-12}]
+        set angle [expr {2 * acos(-1) * 100e6 * $time}]
+        lappend lines [format " %.12e  %.12e" $time [expr {$tone * sin($angle) + 0.2 * $tone * sin(3 * $angle)}]]
+    }
+    set channel [open [file join $folder if_swing_$amplitude.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Tones of 0.4/cosh(ln(I/1.4 mA)) V, which peak at 1.4 mA with 400 mV and fall symmetrically about it
+proc swing_folder {name amplitudes} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach amplitude $amplitudes {
+        set drive [rffit::spice_number $amplitude]
+        swing_file $folder $amplitude [expr {0.4 / cosh(log($drive / 1.4e-3))}]
+    }
+    return $folder
+}
+
+test swing-known {V_CLIP is pi/4 of the largest tone, I_TURN the first drive of a compressive stage} -body {
+    set folder [swing_folder swing {0.5m 0.7m 1m 1.4m 2m 2.8m 4m}]
+    set swing [rffit::if_swing $folder {0.5m 0.7m 1m 1.4m 2m 2.8m 4m}]
+    file delete -force $folder
+    list [format %.4f [dict get $swing v_clip]] [format %.4f [dict get $swing tone]] \
+        [dict get $swing clip] [format %.3f [dict get $swing peak]] [format %.1e [dict get $swing i_turn]] \
+        [dict get $swing turn]
+} -result {0.3142 0.4000 inside 0.348 5.0e-04 first}
+
+test swing-growing {a tone that still grows at the largest drive is clipped there} -body {
+    set folder [swing_folder growing {0.5m 0.7m 1m}]
+    set swing [rffit::if_swing $folder {0.5m 0.7m 1m}]
+    list [format %.4f [dict get $swing tone]] [dict get $swing clip]
+} -cleanup {
+    file delete -force $folder
+} -result {0.3784 last}
+
+test swing-missing {a missing run fails} -body {
+    set folder [swing_folder missing {0.5m 1m}]
+    rffit::if_swing $folder {0.5m 1m 2m}
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {read_wrdata: no file *if_swing_2m.txt}
+
+test swing-garbled {a run with text in its samples fails} -body {
+    set folder [swing_folder garbled {0.5m 1m 2m}]
+    set channel [open [file join $folder if_swing_1m.txt] a]
+    puts $channel " 2.0e-08  -nan"
+    close $channel
+    rffit::if_swing $folder {0.5m 1m 2m}
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*if_swing_1m.txt row 2002: not a finite number: '-nan'}
+
+test swing-drive {a drive that is no number fails} -body {
+    rffit::if_swing [temporaryDirectory] {0.5m 1x 2m}
+} -returnCodes error -result {spice_number: not a number: '1x'}
+
+test log-filesource {a log where the filesource found no table fails} -body {
+    set path [makeFile "cannot open file quad_current.txt\nb3 = 1.0\n" filesource.log]
+    rffit::log_figures $path {b3}
+} -returnCodes error -match glob -result {*reports: cannot open file quad_current.txt}
+
 
 cleanupTests

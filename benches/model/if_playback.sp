@@ -2,8 +2,6 @@
 .include ../../design/mixer.spice
 
 .param gain_level=1
-.param iq_p=0.6m
-.param iq_n=0.6m
 
 * Run at reltol 1e-5, as the two-tone benches do
 .options method=gear reltol=1e-5 maxord=2
@@ -22,16 +20,18 @@ cwire_n xn 0 30f
 rload ifp ifn 1k
 cload ifp ifn 0.5p
 
-* Quad current of each side, DC included
-* The model script replaces both lines with the recorded current as a PWL from t = 0.
-iquad_p xp 0 pwl(0 {iq_p} 130n {iq_p})
-iquad_n xn 0 pwl(0 {iq_n} 130n {iq_n})
+* Quad current of each side, DC included, from the table that the model script writes into the run folder
+* A PWL of 65000 points per side puts a breakpoint every 2 ps and took seven times as long.
+aquad %i([xp xn]) quad_current
+.model quad_current filesource (file="quad_current.txt" amploffset=[0 0] amplscale=[1 1])
 
 .control
 save v(ifp) v(ifn)
 
-* Step at 2 ps, the recording's own, and keep the window of 30 to 130 ns
-tran 2p 130n 30n
+* Keep the window of 30 to 130 ns at the recording's own 2 ps
+* The table sets no breakpoints, so the step is held to 0.5 ps: B3 read 2.8 dB high
+* at 2 ps and 1.1 dB low at 1 ps against a run on the PWL's own breakpoints.
+tran 2p 130n 30n 0.5p
 
 * Write the differential output over the window
 linearize v(ifp) v(ifn)

@@ -116,11 +116,14 @@ The real-number model is model/micromixer.sv. It reads like its equations:
 
 | Stage | Equation |
 |---|---|
-| RF stage | i = G1·v + G3·v³, v the available RF voltage |
+| RF stage | i = I_S·tanh(G1·v/I_S) with I_S = √(G1³/(3·\|G3\|)) when G3 < 0, v the available RF voltage |
 | Quad | i_mix = K_LO·sgn(LO)·i, the LO edge placed inside the time step |
 | Image filter | second-order Butterworth low pass at 1.5 GHz |
-| IF stage | v_IF = R_T·(i_IF + B3·i_IF³), then one real pole at F_IF |
+| IF stage | v = R_T·I_B·tanh(i_IF/I_B) with I_B = √(1/(3·\|B3\|)) when B3 < 0, then one real pole at F_IF |
+| IF output | the pole's output clipped at ±V_CLIP |
 | Noise | Gaussian voltage at the RF input, sized so that the DSB noise figure is NF_DSB |
+
+Each tanh has the same first- and third-order terms as the cubic G1·v + G3·v³ (or i_IF + B3·i_IF³) that the block runs measure, and it is bounded, so the model compresses monotonically with no fold-back and no phase reversal. An expansive stage (G3 > 0, or B3 > 0) keeps its cube up to V_TURN (or I_TURN) and holds its value beyond. In the present circuit both stages are compressive at every corner, so V_TURN and I_TURN are measured and printed but not used.
 
 Compile it with its parameter package and your own files:
 
@@ -134,22 +137,41 @@ micromixer #(.NOISE_SEED(7)) mixer (.rf(rf), .lo(lo), .gain(gain), .if_p(if_p), 
 
 `rf` is the available RF voltage in volts (half the EMF of a 50 ohm source), `lo` any real LO waveform (only its sign is used), and `if_p` and `if_n` the IF outputs in volts about VCM_IF. The model steps every 1 ps (parameter STEP), so drive `rf` at that rate or finer. Set ADD_NOISE to 0 for distortion runs, because the model's noise in a 10 MHz bin is comparable with the IM3 products at -35 dBm per tone.
 
-model/micromixer_params.sv holds the typical corner, copied by `make datasheet` from the CI run above. `signoff sim signoff/micromixer.toml model --corner slow_cold` writes the package of another corner into its run folder. The parameters of the three corners are:
+model/micromixer_params.sv holds the typical corner, and `make datasheet` replaces it with the package of the last sign-off run. The committed package and the table below come from `signoff sim signoff/micromixer.toml model --corner CORNER --samples 0` at each corner, with rf_stage and quad extracted. Each run writes its package into its run folder. The parameters of the three corners are:
 
 | Parameter | Unit | typ HG | typ LG | slow_cold HG | slow_cold LG | fast_hot HG | fast_hot LG |
 |---|---|---|---|---|---|---|---|
 | G1 | S | 0.0192 | 0.0192 | 0.01916 | 0.01916 | 0.01904 | 0.01904 |
 | G3 | A/V³ | -0.1638 | -0.1638 | -0.1975 | -0.1974 | -0.1244 | -0.1244 |
+| V_TURN | mV | 25.1 | 25.1 | 25.1 | 25.1 | 25.1 | 25.1 |
 | K_LO |  | 0.9753 | 0.9753 | 0.9806 | 0.9806 | 0.9658 | 0.9658 |
 | R_T | ohm | 513.7 | 115.6 | 587.4 | 136.7 | 436.2 | 95.2 |
-| B3 | 1/A² | -2.293e+05 | -4.432e+04 | -2.099e+05 | -4.143e+04 | -2.433e+05 | -4.702e+04 |
+| B3 | 1/A² | -2.282e+05 | -4.439e+04 | -2.084e+05 | -4.031e+04 | -2.425e+05 | -4.871e+04 |
+| I_TURN | mA | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |
+| V_CLIP | mV | 358.3 | 199.7 | 387.1 | 223.0 | 324.6 | 174.6 |
 | F_IF | GHz | 1.687 | 3.655 | 1.458 | 3.430 | 1.935 | 3.765 |
 | VCM_IF | V | 1.438 | 1.441 | 1.121 | 1.125 | 1.769 | 1.772 |
 | NF_DSB | dB | 9.34 | 13.19 | 8.85 | 12.21 | 9.99 | 14.47 |
 
-G1 is the differential tail current per available RF volt, K_LO the normalised switching factor (π/2)·I_IF/I_RF, which is 1 for an ideal square wave, and R_T the differential transimpedance at 10 MHz. NF_DSB in low gain is the noise bench's estimate in that mode, which no row holds.
+G1 is the differential tail current per available RF volt, K_LO the normalised switching factor (π/2)·I_IF/I_RF, which is 1 for an ideal square wave, and R_T the differential transimpedance at 10 MHz. V_TURN is an available RF amplitude, I_TURN a differential IF current amplitude and V_CLIP a differential IF voltage. NF_DSB in low gain is the noise bench's estimate in that mode, which no row holds. V_TURN and I_TURN sit at the first level of their sweeps (-22 dBm and 0.5 mA) because the gain of both stages falls from the start.
 
-The model bench (scripts/model.tcl) takes every parameter from block runs at the corner. G1 and K_LO come from a -40 dBm tone through bias, rf_stage, lo_buffer and quad with the LO running and X held at the IF stage's input level, and G3 from two tones at -35 and -30 dBm in the same circuit. R_T, F_IF and VCM_IF come from an AC run of if_tia. B3 comes from if_tia driven by the quad's own recorded output current, less the front end's own third order, because the IF stage cubes harder under that drive than under pure IF tones. NF_DSB comes from the noise bench in each mode.
+The model bench (scripts/model.tcl) takes every parameter from block runs at the corner, never from the whole-mixer benches that the model is compared with. G1 and K_LO come from a -40 dBm tone through bias, rf_stage, lo_buffer and quad with the LO running and X held at the IF stage's input level, and G3 from two tones at -35 and -30 dBm in the same circuit. V_TURN is the level of highest gain in a sweep of one tone from -22 to +5 dBm through the same circuit. R_T, F_IF and VCM_IF come from an AC run of if_tia. B3 comes from if_tia driven by the quad's own recorded output current, less the front end's own third order, because the IF stage cubes harder under that drive than under pure IF tones. V_CLIP and I_TURN come from if_tia driven by a 100 MHz tone of 0.5 to 8 mA differential, whose two sides keep the product of the quad's quiescent currents as the class-AB RF stage does. V_CLIP is π/4 of the largest IF tone of that sweep, so that the model's output, clipped hard when overdriven, never carries a larger tone than the IF stage does. The waveform's own peak lies 9 to 20% higher. NF_DSB comes from the noise bench in each mode.
+
+### Valid range of the model
+
+The model is valid for a single tone or a two-tone pair from the noise floor up to 0 dBm available, the absolute maximum input, in both modes. Up to -4 dBm its compression stays within 1 dB of the transistors' (own rows model_compression_*), and up to 0 dBm its output compresses monotonically (own rows model_monotonic_*). Its testbench holds the sweep monotonic, with the IF phase within 5 deg, up to +6 dBm. Beyond the IF stage's largest tone the transistors' output falls by up to 0.29 dB a step, while the model's holds. The table gives the model's figures against the whole mixer on transistors, each compression being the conversion gain at that level less the gain at -30 dBm, from the same `signoff sim` runs.
+
+| Figure | typ HG | typ LG | slow_cold HG | slow_cold LG | fast_hot HG | fast_hot LG |
+|---|---|---|---|---|---|---|
+| Model least step, -30 to 0 dBm (dB) | 0.03 | 0.29 | 0.02 | 0.22 | 0.04 | 0.41 |
+| Model input P1dB (dBm) | -13.85 | -9.44 | -13.87 | -9.75 | -13.66 | -8.95 |
+| Transistors' input P1dB, compression benches (dBm) | -14.94 | -9.80 | -15.09 | -10.37 | -14.57 | -9.19 |
+| Model compression at -10 dBm (dB) | -3.28 | -0.87 | -3.70 | -0.94 | -2.74 | -0.78 |
+| Transistors' compression at -10 dBm (dB) | -3.58 | -0.95 | -3.93 | -1.07 | -3.13 | -0.82 |
+| Model compression at -4 dBm (dB) | -8.78 | -2.83 | -9.28 | -3.05 | -8.09 | -2.58 |
+| Transistors' compression at -4 dBm (dB) | -9.45 | -3.37 | -9.93 | -3.66 | -8.72 | -2.99 |
+
+The transistors' P1dB figures are those of the compression benches in the CI run on commit 44da848, which the model bench does not repeat.
 
 ## Known limits
 
@@ -157,5 +179,5 @@ The model bench (scripts/model.tcl) takes every parameter from block runs at the
 - bias, lo_buffer and if_tia are not drawn. Their wire loads (30 fF on each X node, 15 fF on each quad base, 2 fF on each tail) are estimates.
 - The configurations of the drawn blocks, signoff/rf_stage.toml and signoff/quad.toml, end SIGNOFF OPEN. signoff fails every row of kind analog whose bench holds a neighbour with no layout, and the neighbours stay schematic by design. Both rows are listed in signoff/pending, and the items that simulate each extracted block among its schematic neighbours pass (S11 -13.5 dB at worst, k_LO 0.966 at worst).
 - Power has 0.64 mW of margin at typ against the 22 mW limit.
-- The model is a cubic fitted at -35 and -30 dBm per tone. It does not compress or limit as the transistors do towards the input P1dB (about -10 dBm in low gain and -15 dBm in high gain). Its gain does not follow the LO amplitude, the supply or the temperature within a run, and a GAIN change takes effect at once. It has one IF pole and no peaking, while the IF stage's transimpedance at 100 MHz is 0.16 dB (high gain) and 0.25 dB (low gain) above R_T in the model bench at typ, which is most of the model's conversion gain error. It has no DC offset and no LO leakage at IF.
+- The model's small-signal terms are fitted at -35 and -30 dBm per tone, and its tanh forms and clip are bounds, not a fit of the large-signal curve. Its input P1dB lies 0.2 to 0.6 dB above the transistors' in low gain and 0.9 to 1.2 dB above in high gain, and its output does not fall past the IF stage's largest tone as the transistors' does slightly. Its gain does not follow the LO amplitude, the supply or the temperature within a run, and a GAIN change takes effect at once. It has one IF pole and no peaking, while the IF stage's transimpedance at 100 MHz is 0.16 dB (high gain) and 0.25 dB (low gain) above R_T in the model bench at typ, which is most of the model's conversion gain error. It has no DC offset and no LO leakage at IF.
 - The model's IIP3 is compared with the transistors' as the larger of the two IM3 products on transistors and their mean in the model, whose products are equal.

@@ -66,3 +66,19 @@ The first model bench took the IF stage's B3 from if_tia driven by two pure IF t
 ## Model bench without a figure under the tail-width fault
 
 In the first CI run of the model bench (commit 03ce916) the planted fault if_tail_width gave -14.1 dBm at typ and -13.3 dBm at slow_cold, but at fast_hot the bench stopped, because the starved IF stage's low-gain response stayed within 3 dB of its 10 MHz value up to the end of the 20 GHz sweep. The fault was therefore not counted as caught. A rerun of that deck showed 8.8 dB of peaking at 5.5 GHz and the -3 dB point at 35 GHz. The IF stage's AC sweep now runs to 200 GHz, the range of the loop bench, and the same fault gives -17.4 dBm at fast_hot, first in `signoff sim ... model --corner fast_hot` on a patched copy and then in the CI run on commit 44da848. The healthy IF stage's poles lie at 1.5 to 3.8 GHz. With the longer sweep F_IF_HG at typ moved from 1.686808 to 1.686791 GHz and no figure of a row changed.
+
+## Model fold-back under a large tone
+
+The model of commit 44da848 applied G1·v + G3·v³ and R_T·(i + B3·i³) as plain cubes. With G3 and B3 negative, a single tone through it in high gain gave 0.448 V of IF at -10 dBm, a peak of 0.472 V at -8 dBm and 0.397 V at -4 dBm (a -1.15 dB step), and 32 mV at +2 dBm with the phase turned by 180 deg. In low gain the -2 to 0 dBm step was -2.0 dB. Each cube now becomes a tanh with the same first- and third-order terms, an expansive cube is held at the turn that its block run shows, and the IF output is clipped at a level taken from a block run of if_tia. The model's testbench sweeps one tone from -30 to +6 dBm in each mode, and its least step is +0.002 dB in high gain and +0.019 dB in low gain at slow_cold, the least of the three corners (`signoff sim ... model` at each corner), with the phase within 0.05 deg.
+
+## Model clipped at the IF stage's waveform peak
+
+The first IF clip was the largest magnitude of if_tia's output under a large 100 MHz tone (the if_swing deck, in a scratch run at typ): 383 mV in high gain and 226 mV in low gain. An equation-level copy of the model with that clip gave -8.24 dB of high-gain compression at -4 dBm, against -9.45 dB for the whole mixer in the compression_hg bench at typ, 1.21 dB apart where the row allows 1 dB. The IF stage's waveform turns back past its peak, so its largest tone is 454 mV, while a hard clip at 383 mV carries 4/π of that (488 mV) when overdriven. V_CLIP is now π/4 of the largest tone, 358 mV at typ, and the difference at -4 dBm is 0.68 dB in `signoff sim ... model --corner typ`.
+
+## IF stage playback from a table
+
+The PWL sources that played the quad's recorded current into if_tia held 65000 points each and put a breakpoint every 2 ps, so each playback took 168 to 226 s and the four of them set the model bench's length (7 min 25 s at typ). An XSPICE filesource plays the same table in 24 s at a 2 ps step, but B3 in low gain at -35 dBm then read 2.8 dB high, and 1.1 dB low at a 1 ps step, against the PWL run (scratch runs at typ on the recording of the model bench). A 0.5 ps step gives 0.29 dB against the PWL in 86 s, and the bench now uses it. B3 moved from -2.293e5 to -2.282e5 in high gain and from -4.432e4 to -4.439e4 in low gain at typ, and the bench takes 5 min 38 s at typ (`signoff sim ... model --corner typ`).
+
+## Model P1dB in high gain
+
+The plan asks for the model's input P1dB within 1 dB of the transistors'. In high gain the model gives -13.85 dBm at typ, -13.87 dBm at slow_cold and -13.66 dBm at fast_hot (`signoff sim ... model` at each corner), against -14.94, -15.09 and -14.57 dBm in the compression_hg bench of the CI run on commit 44da848, so it misses by 1.09 and 1.22 dB at typ and slow_cold. Low gain is within 0.24 to 0.62 dB. Both nonlinearities keep the fitted third order, and the transistors compress faster than a tanh between -18 and -12 dBm: the front end block alone matches the tanh within 0.05 dB at -10 dBm, but the IF stage alone under a 1 mA tone loses 1.7 dB where the tanh of its B3 loses 1.3 dB. The compression rows at -10 and -4 dBm hold within 0.68 dB. No row holds the P1dB, and the model bench prints it.
