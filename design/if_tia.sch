@@ -4,184 +4,284 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RL1P w=2u l=2.56u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=XP}
-T {365 ohm, 0.22 V
-at 0.6 mA of the quad,
-so the quad Vbc stays
-under 0.5 V at -10 dBm} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RL2P w=8u l=4.55u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=YP}
-T {156 ohm, 0.25 V at 1.6 mA
-keep under 0.55 V at the
-whole tail for Q7 Vce
-in overload} 290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 440 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 280 410 0 0 {name=l5 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 240 440 0 0 {name=l6 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 280 470 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
-C {lab_pin.sym} 280 440 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {Nx=6 keeps re
-and rb out of the loop} 290 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 220 0 0 {name=RFHP w=1u l=3.21u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 520 190 0 0 {name=l9 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 520 250 0 0 {name=l10 sig_type=std_logic lab=XP}
-T {900 ohm sets
-570 ohm in high gain} 550 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 220 0 0 {name=CFHP w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 780 190 0 0 {name=l11 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 780 250 0 0 {name=l12 sig_type=std_logic lab=XP}
-T {about 100 fF: with RFH a pole
-near 1.8 GHz, which takes the
-quad's LO leakage at IF down
-8 dB for 0.4 dB at 500 MHz} 810 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 660 0 0 {name=MSWP w=150u l=0.4u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 690 0 0 {name=l13 sig_type=std_logic lab=LOWP}
-C {lab_pin.sym} 500 660 0 0 {name=l14 sig_type=std_logic lab=GATEP}
-C {lab_pin.sym} 540 630 0 0 {name=l15 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 540 660 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {about 46 ohm on
-pMOS because X sits
-0.25 V below VDD} 550 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 660 0 0 {name=RFLP w=2u l=1.67u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 780 630 0 0 {name=l17 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 780 690 0 0 {name=l18 sig_type=std_logic lab=LOWP}
-T {250 ohm
-RFH || (RFL + Ron) = 223 ohm,
-with RSH it centres low gain
-in its window} 810 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 660 0 0 {name=CFLP w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 630 0 0 {name=l19 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 1040 690 0 0 {name=l20 sig_type=std_logic lab=LOWP}
-T {38 fF phase lead
-in low gain} 1070 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 220 0 0 {name=CYP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1040 190 0 0 {name=l21 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 1040 250 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1070 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1300 220 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 1320 190 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 220 0 0 {name=l24 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 1320 250 0 0 {name=l25 sig_type=std_logic lab=IFP}
-C {lab_pin.sym} 1320 220 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {Nx=6 follower} 1330 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 660 0 0 {name=MEFP w=120u l=1u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 630 0 0 {name=l27 sig_type=std_logic lab=IFP}
-C {lab_pin.sym} 1280 660 0 0 {name=l28 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1320 690 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 660 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {1.2 mA sink} 1330 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 1100 0 0 {name=RGP w=0.5u l=12.2u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 520 1070 0 0 {name=l31 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 520 1130 0 0 {name=l32 sig_type=std_logic lab=GATEP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MLP w=1000u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {X current source, 0.6 mA at 0.25 V of Vsd.
+Its r_o (11 kohm at 27 C) is most of RX,
+so D is 0.87 to 0.91 in high gain. L = 1 um
+keeps r_o up at the low Vsd. PG sets it} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q5A model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {Q5A and Q5B, two Nx=10 per side:
+half the re and rb of one, which
+would take T about 8% lower} 290 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RL2P w=8u l=4.55u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 30 0 0 {name=l14 sig_type=std_logic lab=YP}
+T {156 ohm, 0.25 V at 1.6 mA; keep
+under 0.55 V at the whole tail
+for Q7 Vce in overload} 810 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RFHP w=1u l=1.64u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 0 410 0 0 {name=l15 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 0 470 0 0 {name=l16 sig_type=std_logic lab=FHP}
+T {455 ohm, RF = 600 ohm with MLH: 16 dB of
+high gain, and the loop holds 0.66 mA of
+IF current, so that X and the quad tails
+stay up at -10 dBm (Q1 Vce 0.34 V, not
+0.28 V at 900 ohm, slow_cold at -20 C)} 30 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MLHP w=400u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 470 0 0 {name=l17 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 240 440 0 0 {name=l18 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 280 410 0 0 {name=l19 sig_type=std_logic lab=FHP}
+C {lab_pin.sym} 280 440 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {high-gain current limit, 0.6 mA
+(15 x MREP), 145 ohm on. Past it an
+overload moves X and not Y, so the
+output compresses in place of
+folding back} 290 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CFHP w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 410 0 0 {name=l21 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 520 470 0 0 {name=l22 sig_type=std_logic lab=XP}
+T {about 54 fF: flat IF to 500 MHz.
+The 1 pF at X shunts the LO} 550 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 780 440 0 0 {name=CYP model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 780 410 0 0 {name=l23 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 780 470 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {estimated wire load} 810 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=MSWP w=150u l=0.4u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 910 0 0 {name=l25 sig_type=std_logic lab=LOWP}
+C {lab_pin.sym} -20 880 0 0 {name=l26 sig_type=std_logic lab=GATEP}
+C {lab_pin.sym} 20 850 0 0 {name=l27 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 20 880 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {low-gain switch, 46 ohm, on the
+X side: on the Y side it adds a pole} 30 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 880 0 0 {name=MLLP w=600u l=0.4u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 910 0 0 {name=l29 sig_type=std_logic lab=LOWP}
+C {lab_pin.sym} 240 880 0 0 {name=l30 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 280 850 0 0 {name=l31 sig_type=std_logic lab=LIMP}
+C {lab_pin.sym} 280 880 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {low-gain current limit, 0.9 mA
+(23 x MREP), 100 ohm on} 290 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 880 0 0 {name=RFLP w=4u l=0.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 520 850 0 0 {name=l33 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 520 910 0 0 {name=l34 sig_type=std_logic lab=LIMP}
+T {75 ohm: the 220 ohm branch
+with RF gives 150 ohm, which
+centres low gain} 550 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 780 880 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 800 850 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 880 0 0 {name=l36 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 800 910 0 0 {name=l37 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 800 880 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {Nx=6 follower} 810 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MEFP w=120u l=1u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 850 0 0 {name=l39 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 1020 880 0 0 {name=l40 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1060 910 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 880 0 0 {name=l42 sig_type=std_logic lab=VSS}
+T {1.2 mA sink} 1070 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 440 0 0 {name=RGP w=0.5u l=12.2u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1040 410 0 0 {name=l43 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 1040 470 0 0 {name=l44 sig_type=std_logic lab=GATEP}
 T {6.4 kohm slows the gate
 edge to about 4.5 ns. A faster
 edge kicks X and Y with
-the channel charge} 550 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RL1N w=2u l=2.56u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 1560 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1560 30 0 0 {name=l34 sig_type=std_logic lab=XN}
-C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RL2N w=8u l=4.55u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 30 0 0 {name=l36 sig_type=std_logic lab=YN}
-C {sg13g2_pr/npn13G2.sym} 1820 440 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 1840 410 0 0 {name=l37 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 1800 440 0 0 {name=l38 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1840 470 0 0 {name=l39 sig_type=std_logic lab=EMITTER}
-C {lab_pin.sym} 1840 440 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2080 220 0 0 {name=RFHN w=1u l=3.21u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 2080 190 0 0 {name=l41 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2080 250 0 0 {name=l42 sig_type=std_logic lab=XN}
-C {sg13g2_pr/cap_cmim.sym} 2340 220 0 0 {name=CFHN w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2340 190 0 0 {name=l43 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2340 250 0 0 {name=l44 sig_type=std_logic lab=XN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2080 660 0 0 {name=MSWN w=150u l=0.4u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 690 0 0 {name=l45 sig_type=std_logic lab=LOWN}
-C {lab_pin.sym} 2060 660 0 0 {name=l46 sig_type=std_logic lab=GATEN}
-C {lab_pin.sym} 2100 630 0 0 {name=l47 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2100 660 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/rppd.sym} 2340 660 0 0 {name=RFLN w=2u l=1.67u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 2340 630 0 0 {name=l49 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2340 690 0 0 {name=l50 sig_type=std_logic lab=LOWN}
-C {sg13g2_pr/cap_cmim.sym} 2600 660 0 0 {name=CFLN w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2600 630 0 0 {name=l51 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2600 690 0 0 {name=l52 sig_type=std_logic lab=LOWN}
-C {sg13g2_pr/cap_cpara.sym} 2600 220 0 0 {name=CYN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2600 190 0 0 {name=l53 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2600 250 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2860 220 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 2880 190 0 0 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2840 220 0 0 {name=l56 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2880 250 0 0 {name=l57 sig_type=std_logic lab=IFN}
-C {lab_pin.sym} 2880 220 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2860 660 0 0 {name=MEFN w=120u l=1u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 630 0 0 {name=l59 sig_type=std_logic lab=IFN}
-C {lab_pin.sym} 2840 660 0 0 {name=l60 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2880 690 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2880 660 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 2080 1100 0 0 {name=RGN w=0.5u l=12.2u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 2080 1070 0 0 {name=l63 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 2080 1130 0 0 {name=l64 sig_type=std_logic lab=GATEN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1100 0 0 {name=MTAIL w=320u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1070 0 0 {name=l65 sig_type=std_logic lab=EMITTER}
-C {lab_pin.sym} 1280 1100 0 0 {name=l66 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1320 1130 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 1100 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {3.2 mA tail: in low gain the
-pair then covers the IF current
-up to about -4 dBm. Take it from
-the budget, not the followers:
-at 0.8 mA they distort the sum
-products into the IF load} 1330 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MINV1P w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 0 {name=l69 sig_type=std_logic lab=GAINB}
-C {lab_pin.sym} -20 1100 0 0 {name=l70 sig_type=std_logic lab=GAIN}
-C {lab_pin.sym} 20 1070 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1100 0 0 {name=l72 sig_type=std_logic lab=VDD}
+the channel charge} 1070 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RCXP w=0.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 0 {name=l45 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1040 30 0 0 {name=l46 sig_type=std_logic lab=XC}
+T {100 kohm common-mode sense,
+1% of D} 1070 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCXP w=5.8u l=5.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l47 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1300 30 0 0 {name=l48 sig_type=std_logic lab=XC}
+T {50 fF across RCX: without it the
+pole of RCX and the MCX gate falls
+near 20 MHz and pm_cm to 35 deg} 1330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 1320 0 0 {name=RCYP w=0.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1040 1290 0 0 {name=l49 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 1040 1350 0 0 {name=l50 sig_type=std_logic lab=YC}
+T {as RCX} 1070 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1320 0 0 {name=CCYP w=5.8u l=5.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 1290 0 0 {name=l51 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 1300 1350 0 0 {name=l52 sig_type=std_logic lab=YC}
+T {as CCX} 1330 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MLN w=1000u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 0 {name=l53 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 1980 0 0 0 {name=l54 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 2020 -30 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 0 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/npn13G2.sym} 2260 0 0 0 {name=Q6A model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2280 -30 0 0 {name=l57 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2240 0 0 0 {name=l58 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2280 30 0 0 {name=l59 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 2280 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2520 0 0 0 {name=Q6B model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 2540 -30 0 0 {name=l61 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2500 0 0 0 {name=l62 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2540 30 0 0 {name=l63 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 2540 0 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 2780 0 0 0 {name=RL2N w=8u l=4.55u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2780 -30 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 30 0 0 {name=l66 sig_type=std_logic lab=YN}
+C {sg13g2_pr/rppd.sym} 2000 440 0 0 {name=RFHN w=1u l=1.64u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2000 410 0 0 {name=l67 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2000 470 0 0 {name=l68 sig_type=std_logic lab=FHN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 440 0 0 {name=MLHN w=400u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 470 0 0 {name=l69 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2240 440 0 0 {name=l70 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2280 410 0 0 {name=l71 sig_type=std_logic lab=FHN}
+C {lab_pin.sym} 2280 440 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 2520 440 0 0 {name=CFHN w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2520 410 0 0 {name=l73 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2520 470 0 0 {name=l74 sig_type=std_logic lab=XN}
+C {sg13g2_pr/cap_cpara.sym} 2780 440 0 0 {name=CYN model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 2780 410 0 0 {name=l75 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2780 470 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 880 0 0 {name=MSWN w=150u l=0.4u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 910 0 0 {name=l77 sig_type=std_logic lab=LOWN}
+C {lab_pin.sym} 1980 880 0 0 {name=l78 sig_type=std_logic lab=GATEN}
+C {lab_pin.sym} 2020 850 0 0 {name=l79 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2020 880 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 880 0 0 {name=MLLN w=600u l=0.4u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 910 0 0 {name=l81 sig_type=std_logic lab=LOWN}
+C {lab_pin.sym} 2240 880 0 0 {name=l82 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2280 850 0 0 {name=l83 sig_type=std_logic lab=LIMN}
+C {lab_pin.sym} 2280 880 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/rppd.sym} 2520 880 0 0 {name=RFLN w=4u l=0.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2520 850 0 0 {name=l85 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2520 910 0 0 {name=l86 sig_type=std_logic lab=LIMN}
+C {sg13g2_pr/npn13G2.sym} 2780 880 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 2800 850 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2760 880 0 0 {name=l88 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2800 910 0 0 {name=l89 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 2800 880 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 880 0 0 {name=MEFN w=120u l=1u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 850 0 0 {name=l91 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 3020 880 0 0 {name=l92 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3060 910 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3060 880 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 3040 440 0 0 {name=RGN w=0.5u l=12.2u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 3040 410 0 0 {name=l95 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 3040 470 0 0 {name=l96 sig_type=std_logic lab=GATEN}
+C {sg13g2_pr/rppd.sym} 3040 0 0 0 {name=RCXN w=0.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 3040 -30 0 0 {name=l97 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3040 30 0 0 {name=l98 sig_type=std_logic lab=XC}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=CCXN w=5.8u l=5.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3300 -30 0 0 {name=l99 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3300 30 0 0 {name=l100 sig_type=std_logic lab=XC}
+C {sg13g2_pr/rppd.sym} 3040 1320 0 0 {name=RCYN w=0.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 3040 1290 0 0 {name=l101 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 3040 1350 0 0 {name=l102 sig_type=std_logic lab=YC}
+C {sg13g2_pr/cap_cmim.sym} 3300 1320 0 0 {name=CCYN w=5.8u l=5.8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3300 1290 0 0 {name=l103 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 3300 1350 0 0 {name=l104 sig_type=std_logic lab=YC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MCX w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l105 sig_type=std_logic lab=MA}
+C {lab_pin.sym} -20 1800 0 0 {name=l106 sig_type=std_logic lab=XC}
+C {lab_pin.sym} 20 1830 0 0 {name=l107 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 20 1800 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {common-mode pair, X against Y at
+20 uA each, weak inversion for gm.
+With Y as the reference the limiters
+carry no DC: a DC current gives
+MLL a transconductance in low gain} 30 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1800 0 0 {name=MCY w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 0 {name=l109 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 240 1800 0 0 {name=l110 sig_type=std_logic lab=YC}
+C {lab_pin.sym} 280 1830 0 0 {name=l111 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 280 1800 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MCT w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1770 0 0 {name=l113 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 500 1800 0 0 {name=l114 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 540 1830 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1800 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {40 uA tail} 550 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1800 0 0 {name=MMA w=40u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 1830 0 0 {name=l117 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 760 1800 0 0 {name=l118 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 800 1770 0 0 {name=l119 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 800 1800 0 0 {name=l120 sig_type=std_logic lab=VDD}
+T {mirror load, Vsg 0.8 V, so that
+MCX keeps 0.4 V of Vds} 810 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=MMB w=40u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1830 0 0 {name=l121 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1020 1800 0 0 {name=l122 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 1060 1770 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1800 0 0 {name=l124 sig_type=std_logic lab=VDD}
+T {PG is the high-impedance output:
+the 6 pF of the MLP and MLN gates
+makes the dominant pole, and PG swings
+far enough to hold X under the
+class-AB rise of the quad current} 1070 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1800 0 0 {name=MTAIL w=320u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1770 0 0 {name=l125 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 1280 1800 0 0 {name=l126 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1320 1830 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1800 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {3.2 mA tail: the loop holds 0.66 mA
+of IF current in high gain and 1.6 mA
+in low gain. Take it from the budget,
+not the followers: at 0.8 mA they
+distort the sum products into the
+IF load} 1330 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 1800 0 0 {name=RSREP w=1u l=22.75u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 1560 1770 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1560 1830 0 0 {name=l130 sig_type=std_logic lab=SREP}
+T {6.3 kohm at 40 uA puts SREP
+at the X and Y level, the source
+level of the limits} 1590 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1800 0 0 {name=MREP w=26.5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 1830 0 0 {name=l131 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1800 1800 0 0 {name=l132 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1840 1770 0 0 {name=l133 sig_type=std_logic lab=SREP}
+C {lab_pin.sym} 1840 1800 0 0 {name=l134 sig_type=std_logic lab=VDD}
+T {limit replica: with their source at
+SREP, MLH and MLL saturate at 15
+and 23 times its 40 uA} 1850 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1800 0 0 {name=MSINK w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1770 0 0 {name=l135 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2060 1800 0 0 {name=l136 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2100 1830 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 1800 0 0 {name=l138 sig_type=std_logic lab=VSS}
+T {40 uA} 2110 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 1800 0 0 {name=CVG w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2340 1770 0 0 {name=l139 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2340 1830 0 0 {name=l140 sig_type=std_logic lab=VDD}
+T {0.6 pF holds VG to VDD} 2370 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2300 0 0 {name=MINV1P w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2330 0 0 {name=l141 sig_type=std_logic lab=GAINB}
+C {lab_pin.sym} -20 2300 0 0 {name=l142 sig_type=std_logic lab=GAIN}
+C {lab_pin.sym} 20 2270 0 0 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2300 0 0 {name=l144 sig_type=std_logic lab=VDD}
 T {GAIN buffer
-switches on in low gain} 30 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=MINV1N w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l73 sig_type=std_logic lab=GAINB}
-C {lab_pin.sym} -20 1320 0 0 {name=l74 sig_type=std_logic lab=GAIN}
-C {lab_pin.sym} 20 1350 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1320 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1100 0 0 {name=MINV2P w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1130 0 0 {name=l77 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 240 1100 0 0 {name=l78 sig_type=std_logic lab=GAINB}
-C {lab_pin.sym} 280 1070 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 1100 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1320 0 0 {name=MINV2N w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 0 {name=l81 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 240 1320 0 0 {name=l82 sig_type=std_logic lab=GAINB}
-C {lab_pin.sym} 280 1350 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 1320 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1100 0 0 {name=MSH w=60u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 1070 0 0 {name=l85 sig_type=std_logic lab=SHN}
-C {lab_pin.sym} 1800 1100 0 0 {name=l86 sig_type=std_logic lab=GATES}
-C {lab_pin.sym} 1840 1130 0 0 {name=l87 sig_type=std_logic lab=SHP}
-C {lab_pin.sym} 1840 1100 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {low-gain shunt switch,
-about 114 ohm on} 1850 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2340 1100 0 0 {name=RSHP w=2u l=0.78u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 2340 1070 0 0 {name=l89 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 2340 1130 0 0 {name=l90 sig_type=std_logic lab=SHP}
-T {133 ohm each side, RSH =
-380 ohm with Ron across X.
-In low gain it takes part of
-the quad current, so that an
-overload past the pair's tail
-runs mostly into RSH and not
-through RF into RL2. A lower
-RSH takes the loop gain under 1} 2370 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 1100 0 0 {name=RSHN w=2u l=0.78u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 2600 1070 0 0 {name=l91 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2600 1130 0 0 {name=l92 sig_type=std_logic lab=SHN}
-C {sg13g2_pr/rppd.sym} 2860 1100 0 0 {name=RGS w=0.5u l=12.2u b=0 m=1 model=rppd body=VSS spiceprefix=X}
-C {lab_pin.sym} 2860 1070 0 0 {name=l93 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 2860 1130 0 0 {name=l94 sig_type=std_logic lab=GATES}
-T {6.4 kohm, as RGP} 2890 1140 0 0 0.2 0.2 {}
+switches on in low gain} 30 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2520 0 0 {name=MINV1N w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2490 0 0 {name=l145 sig_type=std_logic lab=GAINB}
+C {lab_pin.sym} -20 2520 0 0 {name=l146 sig_type=std_logic lab=GAIN}
+C {lab_pin.sym} 20 2550 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2520 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2300 0 0 {name=MINV2P w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2330 0 0 {name=l149 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 240 2300 0 0 {name=l150 sig_type=std_logic lab=GAINB}
+C {lab_pin.sym} 280 2270 0 0 {name=l151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 2300 0 0 {name=l152 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 2520 0 0 {name=MINV2N w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2490 0 0 {name=l153 sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 240 2520 0 0 {name=l154 sig_type=std_logic lab=GAINB}
+C {lab_pin.sym} 280 2550 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 2520 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=XP}
@@ -190,8 +290,18 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=GAIN}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=NB}
 C {opin.sym} -300 240 0 0 {name=p7 lab=IFP}
 C {opin.sym} -300 280 0 0 {name=p8 lab=IFN}
-T {Transimpedance sizing} 0 1560 0 0 0.25 0.25 {}
-T {Z_T = A (gm - 1/RF) / (1/(RL1 RL2) + (1/RL1 + 1/RL2 + gm) / RF) per side, with gm of Q5 after re and rb} 0 1590 0 0 0.25 0.25 {}
-T {and A = 0.95 the follower gain into 500 ohm. The -1/RF term is the current fed forward through RF into RL2.} 0 1620 0 0 0.25 0.25 {}
-T {RF T/(1+T) reads about 10% high in high gain, so size RF from Z_T. In low gain RSH divides the current at X, so size RFL and RSH by simulation.} 0 1650 0 0 0.25 0.25 {}
-T {IFP rises when more current is drawn from XP.} 0 1680 0 0 0.25 0.25 {}
+T {Loop gain of the differential half-circuit at low frequency} 0 2800 0 0 0.25 0.25 {}
+T {T = gm5 RY D, with D = RX / (RY + RF + RX)} 0 2830 0 0 0.2 0.2 {}
+T {gm5 = gm / (1 + gm re) of Q5A and Q5B together, re and rb included; gm5 RY is the RL2 drop over Vt, less re and rb} 0 2860 0 0 0.2 0.2 {}
+T {RY = RL2 || r_in(Q7) || r_o(Q5A, Q5B)} 0 2890 0 0 0.2 0.2 {}
+T {RX = r_o(MLP) || r_pi(Q5A, Q5B) || RCXP || r_o(quad), the differential impedance of X alone} 0 2920 0 0 0.2 0.2 {}
+T {RF = RFH + r_on(MLH) in high gain, (RFH + r_on(MLH)) || (r_on(MSW) + r_on(MLL) + RFL) in low gain} 0 2950 0 0 0.2 0.2 {}
+T {The loop bench prints T at 1 MHz and D, which it takes from the z-parameters between Y and X with the pair current cancelled.} 0 2980 0 0 0.2 0.2 {}
+T {Common-mode loop, half-circuit, broken at PG} 0 3040 0 0 0.25 0.25 {}
+T {T_cm = gm(MCY) (r_o(MMB) || r_o(MCY)) gm(MLP) R_cm, with R_cm = r_o(MLP) RF / (r_o(MLP) + RF + RL2)} 0 3070 0 0 0.2 0.2 {}
+T {R_cm is the X-to-Y difference per unit of common-mode current at X. PG (the gates of MLP and MLN) is the dominant pole.} 0 3100 0 0 0.2 0.2 {}
+T {CCX and CCY keep the sense nodes XC and YC fast, so the second pole is X itself, (RF + RL2) against its 1 pF.} 0 3130 0 0 0.2 0.2 {}
+T {Transimpedance sizing} 0 3190 0 0 0.25 0.25 {}
+T {Z_T = A (gm5 - 1/RF) / (1/(RX RY) + (1/RX + 1/RY + gm5) / RF) per side, and A = 0.95 the follower gain into 500 ohm.} 0 3220 0 0 0.2 0.2 {}
+T {With RX much larger than RF, Z_T = A RF (gm5 RY - RY/RF) / (1 + gm5 RY). The -RY/RF term is the current fed forward through RF into RL2.} 0 3250 0 0 0.2 0.2 {}
+T {IFP rises when more current is drawn from XP.} 0 3280 0 0 0.2 0.2 {}

@@ -66,3 +66,27 @@ The first model bench took the IF stage's B3 from if_tia driven by two pure IF t
 ## Model bench without a figure under the tail-width fault
 
 In the first CI run of the model bench (commit 03ce916) the planted fault if_tail_width gave -14.1 dBm at typ and -13.3 dBm at slow_cold, but at fast_hot the bench stopped, because the starved IF stage's low-gain response stayed within 3 dB of its 10 MHz value up to the end of the 20 GHz sweep. The fault was therefore not counted as caught. A rerun of that deck showed 8.8 dB of peaking at 5.5 GHz and the -3 dB point at 35 GHz. The IF stage's AC sweep now runs to 200 GHz, the range of the loop bench, and the same fault gives -17.4 dBm at fast_hot, first in `signoff sim ... model --corner fast_hot` on a patched copy and then in the CI run on commit 44da848. The healthy IF stage's poles lie at 1.5 to 3.8 GHz. With the longer sweep F_IF_HG at typ moved from 1.686808 to 1.686791 GHz and no figure of a row changed.
+
+## IF loop gain of 1.7
+
+The loop bench gave a loop gain at 1 MHz of 1.68 in high gain and 1.62 in low gain at typ (`signoff sim signoff/micromixer.toml loop --corner typ`, commit d969b66), because RL1 (365 ohm) shunted X and the switched 380 ohm shunt lay across X in low gain. In scratch copies of the netlist with RL1 replaced by an ideal current and an ideal resistor Rx, the high-gain loop gain at fast_hot was 4.6 with Rx = 5 kohm and only 5.5 with Rx = 1 Mohm, since rpi, re and rb of the Nx = 6 pair stay in the loop. Two Nx = 10 devices per side raised the ceiling to 6.6. X now takes the quad current from hv pMOS current sources under a common-mode loop, and the loop bench gives 5.8 to 9.3 in high gain and 6.3 to 9.8 in low gain over the three corners, with a divider of 0.87 to 0.96.
+
+## Low-gain fold-back with a high-impedance X
+
+With the current sources in place and no shunt, the compression_lg bench at typ gave a least step of -1.78 dB: once the pair runs out of tail current, X moves freely and the feedback current pulls the cut-off side of Y back. In single-tone scratch runs at typ, anti-parallel npn diodes across X changed nothing, because the differential X swing stayed under 0.6 V while X fell in common mode, and a pMOS booster into each X, driven from a detector pair, was too slow to act within the IF cycle. An ideal clamp across X needed a threshold of 0.3 V or less, which no device on this kit gives without a bias above VDD. Limiting the current of the feedback branches works: with a tanh limit of 0.6 to 0.9 mA in the low-gain branch the steps stayed above -0.4 dB, and with the stronger common-mode loop the high-gain branch needed a limit as well (-0.85 dB at typ without it). MLL and MLH, pMOS in series with each branch, saturate at 0.9 and 0.6 mA from the replica MREP. compression_lg now gives least steps of -0.18, -0.41 and +0.17 dB at typ, slow_cold and fast_hot.
+
+## Limit gate on the low-gain switch
+
+A first circuit used the low-gain switch as its own limit, with its gate taken to the replica voltage VG in low gain. In the headroom bench at slow_cold (`signoff sim ... headroom --corner slow_cold`) the switch gate charge pulled VG up by 0.35 V at every GAIN edge, which recovered only at the replica's 40 uA, and the quad's largest Vbc in low gain reached 0.88 V. The switch is again a plain switch with its gate on the slowed GAIN buffer, and the limits MLL and MLH have static gates on VG. The low-gain Vbc is now 0.27 to 0.30 V.
+
+## Common-mode loop gain and the divider
+
+The first common-mode loop, nMOS pairs of 5 um at 30 uA into a pMOS diode, had a loop gain of only 1.4 in high gain and 0.45 in low gain at fast_hot, since the pair ran in strong inversion, and the loop bench could give no phase margin in low gain. A partly starved diode raised the gain but left X 25 mV under Y, so MLL carried DC current, gained a transconductance, and the divider read 1.1 to 1.4 in low gain. A pair of 20 um at 20 uA each with a pMOS mirror load drives PG from its output resistance, with Y as the reference, and X sits within 1 mV of Y. The sense node XC, 50 kohm against the gate of MCX, then put a pole near 20 MHz and a common-mode margin of 35 deg at slow_cold; 50 fF across each sense resistor (CCX, CCY) gives 67 to 85 deg.
+
+## Q1 headroom under a high-gain overload
+
+With R_F at 900 ohm the current sources let X swing freely once the high-gain loop runs out of tail current at -10 dBm, the quad saturated (Vbc 0.82 V) and dragged its tails down, and the headroom bench gave Q1 a least Vce of 0.283 V at slow_cold and -20 C against the 0.3 V row. R_F of 600 ohm (RFH with MLH) raises the IF current that the loop holds from 0.47 to 0.66 mA, and Q1's least Vce is 0.339 V there, at a cost of 3 dB of high gain (15.8 dB at typ, 14.8 dB at fast_hot).
+
+## Quad Vbc under a high-gain overload (open)
+
+The headroom bench gives the quad's largest Vbc in high gain at -10 dBm as 0.63 to 0.70 V over the three corners and both temperatures, over the plan's 0.5 V, against 0.46 V with RL1 at X. In high gain a -10 dBm tone is an overload (the input P1dB is -13.4 dBm at typ), and with a loop gain of 5 the impedance of X must stay above about 10 kohm at small signal, so only a clamp that conducts near 0.15 V below X would hold it, which needs a base or gate drive above VDD. Low gain, the mode for large signals, gives 0.27 to 0.30 V. No row holds this figure.
