@@ -199,7 +199,11 @@ proc rffit::conjugate {phasor} {
 # The transimpedance comes from the fundamentals and is taken as linear in frequency out to the IM3 products.
 # Its passage of the input's own IM3 current is taken off the output, and each residual is divided by what
 # (3/4)*B3 gives on the cube of the input tones: I1^2*conj(I2) at 2*f1 - f2 and I2^2*conj(I1) at 2*f2 - f1.
-# Returns B3, the mean of every product's real part, then the mean of each level.
+# A residual within 45 degrees of the cube's phase gives its real part. One further off comes from a
+# nonlinearity with memory, which no static cube has, so B3 is then set to give the output's IM3 magnitude
+# on top of the passed IM3, with the passed IM3's sign.
+# Returns B3, the mean of every product's value, then the mean of each level, then how many products
+# were matched in magnitude.
 proc rffit::playback_fit {levels} {
     if {![llength $levels]} {
         error "playback_fit: needs one level or more"
@@ -208,6 +212,7 @@ proc rffit::playback_fit {levels} {
     set all {}
     set each {}
     set sign 0
+    set matched 0
     foreach level $levels {
         lassign $level inputs outputs
         if {[llength $inputs] != 4 || [llength $outputs] != 4} {
@@ -225,16 +230,23 @@ proc rffit::playback_fit {levels} {
         set level_values {}
         foreach name {lower upper} gain [list $low_gain $high_gain] input [list $low $high] \
             output [list $low_out $high_out] first [list $near $far] second [list $far $near] {
-            set residual [combine $output -1.0 [multiply $gain $input]]
-            set cube [multiply $gain [multiply [multiply $first $first] [conjugate $second]]]
-            set ratio [divide $residual [scale 0.75 $cube]]
-            set cosine [expr {cos([angle $ratio])}]
-            if {abs($cosine) < cos($pi / 4.0)} {
-                set degrees [expr {acos(abs($cosine)) * 180.0 / $pi}]
-                error [format "playback_fit: the %s IM3 residual lies %.0f degrees off the cube's phase,\
-                    so its sign is undecided" $name $degrees]
+            set cube [scale 0.75 [multiply $gain [multiply [multiply $first $first] [conjugate $second]]]]
+            set passed [divide [multiply $gain $input] $cube]
+            set total [divide $output $cube]
+            set ratio [combine $total -1.0 $passed]
+            if {abs(cos([angle $ratio])) >= cos($pi / 4.0)} {
+                set value [lindex $ratio 0]
+            } else {
+                # Match the magnitude, which needs the passed IM3's sign
+                set cosine [expr {cos([angle $passed])}]
+                if {abs($cosine) < cos($pi / 4.0)} {
+                    set degrees [expr {acos(abs($cosine)) * 180.0 / $pi}]
+                    error [format "playback_fit: the %s IM3 residual lies off the cube's phase, and the passed\
+                        IM3 %.0f degrees off it, so the sign of B3 is undecided" $name $degrees]
+                }
+                set value [expr {($cosine < 0 ? -1.0 : 1.0) * ([magnitude $total] - [magnitude $passed])}]
+                incr matched
             }
-            set value [lindex $ratio 0]
             if {$sign && $value * $sign < 0} {
                 error "playback_fit: the IM3 residuals have opposite signs"
             }
@@ -244,11 +256,11 @@ proc rffit::playback_fit {levels} {
         }
         lappend each [expr {([lindex $level_values 0] + [lindex $level_values 1]) / 2.0}]
     }
-    set total 0.0
+    set sum 0.0
     foreach value $all {
-        set total [expr {$total + $value}]
+        set sum [expr {$sum + $value}]
     }
-    list [expr {$total / [llength $all]}] $each
+    list [expr {$sum / [llength $all]}] $each $matched
 }
 
 # Intercept in dBm from one level, as the model's testbench takes it

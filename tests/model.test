@@ -212,21 +212,71 @@ test playback-expansive {a positive B3 comes back, with its sign} -body {
     playback_check 4.2e4
 } -result {1 +}
 
-test playback-quadrature {a residual in quadrature with the cube fails} -body {
-    lassign [playback_level 1.0 -4.2e4] inputs outputs
+# Turn each IM3 residual of a level by a given angle about the passed IM3, as a nonlinearity with memory does
+proc turned_level {b3 degrees {front 1.0}} {
+    lassign [playback_level 1.0 $b3] inputs outputs
     lassign $inputs near far low high
     lassign $outputs near_out far_out low_out high_out
     set near_gain [rffit::divide $near_out $near]
     set far_gain [rffit::divide $far_out $far]
+    set radians [expr {$degrees * acos(-1) / 180.0}]
+    set rotation [list [expr {cos($radians)}] [expr {sin($radians)}]]
     set turned {}
+    set products {}
     foreach output [list $low_out $high_out] input [list $low $high] \
         gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] {
         set passed [rffit::multiply $gain $input]
         set residual [rffit::combine $output -1 $passed]
-        lappend turned [rffit::combine $passed 1 [rffit::multiply {0.0 1.0} $residual]]
+        lappend turned [rffit::combine [rffit::scale $front $passed] 1 [rffit::multiply $rotation $residual]]
+        lappend products [list $passed $residual]
     }
-    rffit::playback_fit [list [list $inputs [list $near_out $far_out {*}$turned]]]
-} -returnCodes error -result {playback_fit: the lower IM3 residual lies 90 degrees off the cube's phase, so its sign is undecided}
+    list [list $inputs [list $near_out $far_out {*}$turned]] $products
+}
+
+test playback-quadrature {a residual in quadrature with the cube is matched in magnitude, with the passed IM3's sign} -body {
+    lassign [turned_level -4.2e4 90] level
+    lassign [rffit::playback_fit [list $level]] fitted each matched
+    lassign $level inputs outputs
+    lassign $inputs near far low high
+    lassign $outputs near_out far_out low_out high_out
+    set near_gain [rffit::divide $near_out $near]
+    set far_gain [rffit::divide $far_out $far]
+
+    # Each product: the passed IM3 and what the fitted B3 adds must give the output's magnitude
+    set errors {}
+    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
+        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] {
+        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
+        set passed [rffit::divide [rffit::multiply $gain $input] $cube]
+        set sign [expr {[lindex $passed 0] < 0 ? -1.0 : 1.0}]
+        set model [expr {$sign * [rffit::magnitude $passed] + [lindex $each 0]}]
+        lappend errors [expr {abs(20 * log10(abs($model) / [rffit::magnitude [rffit::divide $output $cube]])) < 0.5}]
+    }
+    list $matched [expr {$fitted < 0 ? "-" : "+"}] $errors
+} -result {2 - {1 1}}
+
+test playback-in-phase {a residual within 45 degrees of the cube keeps the real-part fit} -body {
+    lassign [turned_level -4.2e4 30] level
+    lassign [rffit::playback_fit [list $level]] fitted each matched
+    list $matched [expr {abs(20 * log10($fitted / (-4.2e4 * cos(acos(-1) / 6)))) < 0.1}]
+} -result {0 1}
+
+test playback-undecided {a residual and a passed IM3 both in quadrature with the cube fail} -body {
+    lassign [playback_level 1.0 -4.2e4] inputs outputs
+    lassign $inputs near far
+    lassign $outputs near_out far_out
+    set near_gain [rffit::divide $near_out $near]
+    set far_gain [rffit::divide $far_out $far]
+    set products {}
+    set passed {}
+    foreach first [list $near $far] second [list $far $near] \
+        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] {
+        set cube [rffit::multiply {0.0 1.0} [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]
+        lappend passed [rffit::scale 2e4 $cube]
+        lappend products [rffit::multiply $gain [rffit::scale 5e4 $cube]]
+    }
+    rffit::playback_fit [list [list [list $near $far {*}$passed] [list $near_out $far_out {*}$products]]]
+} -returnCodes error -result {playback_fit: the lower IM3 residual lies off the cube's phase, and the passed IM3 90 degrees off it, so the sign of B3 is undecided}
 
 test playback-opposite {residuals of opposite signs fail} -body {
     lassign [playback_level 1.0 -4.2e4] inputs outputs
