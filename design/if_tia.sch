@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MLP w=1000u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MLP w=500u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {X current source, 0.6 mA at 0.25 V of Vsd.
-Its r_o (11 kohm at 27 C) is most of RX,
-so D is 0.87 to 0.91 in high gain. L = 1 um
-keeps r_o up at the low Vsd. PG sets it} 30 40 0 0 0.2 0.2 {}
+Its r_o is most of RX. L = 0.5 um keeps the
+gate area, and so the load on PG, a quarter
+of L = 1 um, so the common-mode loop follows
+a large tone's class-AB rise. PG sets it} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q5A model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=XP}
@@ -117,7 +118,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1320 0 0 {name=CCYP w=5.8u l=5.8u m=1 model=cap_
 C {lab_pin.sym} 1300 1290 0 0 {name=l51 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1300 1350 0 0 {name=l52 sig_type=std_logic lab=YC}
 T {as CCX} 1330 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MLN w=1000u l=1u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MLN w=500u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l53 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1980 0 0 0 {name=l54 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2020 -30 0 0 {name=l55 sig_type=std_logic lab=VDD}
@@ -305,3 +306,27 @@ T {Transimpedance sizing} 0 3190 0 0 0.25 0.25 {}
 T {Z_T = A (gm5 - 1/RF) / (1/(RX RY) + (1/RX + 1/RY + gm5) / RF) per side, and A = 0.95 the follower gain into 500 ohm.} 0 3220 0 0 0.2 0.2 {}
 T {With RX much larger than RF, Z_T = A RF (gm5 RY - RY/RF) / (1 + gm5 RY). The -RY/RF term is the current fed forward through RF into RL2.} 0 3250 0 0 0.2 0.2 {}
 T {IFP rises when more current is drawn from XP.} 0 3280 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1300 440 0 0 {name=QCP1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 1320 410 0 0 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 440 0 0 {name=l158 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 470 0 0 {name=l159 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1320 440 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {X clamp, two Nx=10 per side: off at
+0.25 V of Vbe, it feeds X from VDD once a
+large tone pulls X 0.6 V down, so the pair
+keeps its tail and Q5 its Vce} 1330 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1560 440 0 0 {name=QCP2 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 1580 410 0 0 {name=l161 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 440 0 0 {name=l162 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 470 0 0 {name=l163 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1580 440 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3300 440 0 0 {name=QCN1 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 3320 410 0 0 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3280 440 0 0 {name=l166 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 470 0 0 {name=l167 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3320 440 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3560 440 0 0 {name=QCN2 model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 3580 410 0 0 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3540 440 0 0 {name=l170 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 470 0 0 {name=l171 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3580 440 0 0 {name=l172 sig_type=std_logic lab=VSS}
