@@ -46,9 +46,19 @@ sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the whole sign-off of every configuration, then show every figure of the mixer by corner
+# The block configurations run on two cores each beside the mixer's, which leaves cores idle in its
+# longest benches, and print their logs once the mixer's run is done.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: netlist layout
-	@status=0; for config in $(CONFIGS); do \
-		echo "signoff: $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config -j 2 > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff: $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+		echo "signoff: $$config"; cat build/signoff/$$(basename $$config .toml).log || status=1; \
 	done; \
 	cat build/signoff/micromixer/spec/table.md build/signoff/micromixer/spec/values.csv || status=1; \
 	exit $$status

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 44da848, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics.
+The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 44da848, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics. A review of the plan for the IF loop, overload, whole core and I/Q pair added R18 to R27, of which R24, R26 and R27 belong to the blocks not built yet. The figures of R18 to R25 come from ``signoff sim signoff/micromixer.toml BENCH --corner CORNER --samples 0`` of each bench at typ, slow_cold and fast_hot at commit ba5b5a5, on the same views.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,41 @@ The plan was reviewed before the first circuit by hand calculation against the s
      - major
      - B3 comes from if_tia driven by the quad's own recorded output current at each front-end level, less the linear passage of the front end's own IM3. The model gives -0.47, -0.86 and +0.11 dBm against -0.70, -1.04 and -0.20 dBm on transistors, and -4.91 dBm in high gain at typ against -4.91 dBm on transistors.
      - model bench, own row iip3_lg_model_agreement (within 1 dB, 0.18 to 0.31 dB) at every corner, and tcltest cases of the playback fit in both signs
+   * - R18
+     - The Cherry-Hooper loop gain was about 2 (1.25 to 2.23 at 1 MHz), not the 1 + gm·R of about 10 that the technique implies, because RL1 shunted X and the low-gain shunt lowered the low-gain loop further.
+     - major
+     - X takes the quad current from hv pMOS current sources under a common-mode loop of its own (R23), the low-gain shunt is gone, and each feedback branch has a current limit in place of the shunt. The loop gain at 1 MHz is 6.96, 8.64 and 5.30 in high gain and 7.74, 9.49 and 6.05 in low gain at typ, slow_cold and fast_hot, with phase margins of 94 to 102 deg.
+     - loop bench, own rows loop_gain_hg and loop_gain_lg (at least 5) beside pm_hg and pm_lg at every corner
+   * - R19
+     - Device stress was checked only at -10 dBm, while the datasheet described compression up to 0 dBm, where Q5 reached 1.43 V and the quad's Vbc 0.83 V.
+     - major
+     - The rated input is -10 dBm and the absolute maximum 0 dBm. The headroom bench runs both levels with GAIN toggled both ways at each. Npn clamps from VDD to X and a common-mode loop fast enough to follow the class-AB rise hold every npn13G2's Vce at 0 dBm to 1.35 V at worst, the quad's Vbc at -10 dBm to 0.48 V and Q1's least Vce at -10 dBm to 0.34 V. The recovery bench gives 15 to 24.5 ns in high gain and 24.5 to 41.5 ns in low gain.
+     - headroom bench, own rows vce_max_0dbm (at -20 and 85 C and 2.25 and 2.75 V), quad_vbc and vce_q1_min at every corner; recovery bench, own rows recovery_hg and recovery_lg
+   * - R20
+     - The model folded back and turned its phase by 180 deg where the transistors compress monotonically.
+     - major
+     - Each nonlinearity of the model is a bounded odd function with the same first- and third-order terms, and the IF output is clipped at the swing of an if_tia block run driven by a large IF current.
+     - model bench, own rows model_monotonic_hg and model_monotonic_lg and model_compression at -10 and -4 dBm in each mode at every corner; tcltest cases of the bounded forms; the model's testbench sweep from -30 to +6 dBm
+   * - R21
+     - The pending items of signoff/quad.toml and signoff/rf_stage.toml were given as tool faults, but signoff documents that a row fails while a cell of its bench has no layout.
+     - minor
+     - Their reasons in signoff/pending say that lo_buffer, if_tia and bias are not drawn yet. They close when those blocks are drawn.
+     - signoff/pending, printed by CI
+   * - R22
+     - Nothing showed power-up with IREF late, and the 8-sample mismatch rows had thin margins.
+     - minor
+     - A power-up bench ramps VDD in 1 us and IREF 1 us later, in each mode, with the LO off. ``make mismatch`` runs the conversion bench over 300 samples at typ and writes doc/mismatch.md.
+     - power-up bench, own rows powerup_vce_max (1.48 V at worst, slow_cold at 2.75 V), powerup_supply_settle and powerup_if_common_settle at every corner; doc/mismatch.md
+   * - R23
+     - More tail current does not raise the loop gain, since gm5·RL2 is the RL2 drop over Vt whatever the current, and a fixed source at X raises the quad's Vbc under a -10 dBm tone.
+     - blocker
+     - The current sources at X run under a common-mode loop that senses X against Y. Its phase margin is 62 to 63 deg. The noise figure is 10.3, 9.9 and 10.8 dB, so the 10 dB stretch is lost at typ and fast_hot.
+     - loop bench, own row pm_cm at every corner; headroom bench, row quad_vbc
+   * - R25
+     - With IREF at 0, Q1 and Q4 saw 1.63 to 2.19 V for as long as IREF was late.
+     - major
+     - The bias block has a start-up path (R4, M7, M8, R5 and M9) that feeds the IREF diode and holds VB1 up while IREF is absent, and turns off once NB rises, at a cost of 4.6 uA. The npn clamps at X hold Q5 and Q6 as well.
+     - power-up bench, own row powerup_vce_max at both supply ends at every corner
 
 Changes to the plan
 -------------------
@@ -115,15 +150,15 @@ I0 is 0.6 mA with about 50 ohm in the emitters of Q1 to Q3, in place of 0.4 mA a
 
 The LO followers take their drive from a tap of the 100 ohm termination (15 ohm and 35 ohm per side), at 0.7 of the port swing. A full swing moves the quad tails so far at twice the LO rate that their capacitance cost about 2 dB of low-gain IIP3.
 
-The IF stage's tail is 3.2 mA with RL2 at 156 ohm, so the pair covers the IF current of a large tone, and RL2 still drops 0.25 V. RL1 is 365 ohm, a 0.22 V drop at the quad's 0.6 mA. Power is 21.4 mW at typ, against the 22 mW limit, in place of the planned 16 mW.
+The IF stage's tail is 3.2 mA with RL2 at 156 ohm, so the pair covers the IF current of a large tone, and RL2 still drops 0.25 V. X has no load resistor. Two hv pMOS current sources (500/0.5 um, 0.6 mA each) feed the quad current, and a common-mode loop (an nMOS pair at 20 uA each into a pMOS mirror, driving the sources' gates) holds the mean of X at the mean of Y (cases R18 and R23). The sources are a quarter of the gate area of 1000/1 um ones, so that the loop follows the class-AB rise of a large tone. Two npn13G2 diodes per side, from VDD to X, are off at rest and feed X from the supply once a large tone pulls it 0.6 V down, which holds Q5 and Q6 under a 0 dBm tone and at power-up. Power is 21.6 mW at typ, against the 22 mW limit, in place of the planned 16 mW.
 
-Low gain switches a second element as well as R_FL. A 380 ohm shunt, an hv pMOS switch with an rppd each side, lies across XP and XN in low gain only, so an overload current runs into it and the output compresses in place of folding back (case R16). Its gate has the same 6.4 kohm slowing resistor as the feedback switches. The specification's two switched feedback resistors are unchanged.
+Low gain switches R_FL alone, with no shunt across X. Each feedback branch has an hv pMOS in series whose gate sits on a replica voltage, so that the branch current saturates at 0.6 mA in high gain and 0.9 mA in low gain, and the output compresses in place of folding back (case R16). The switch gates keep their 6.4 kohm slowing resistors. The specification's two switched feedback resistors are unchanged, at 455 ohm plus the limit's channel in high gain and 75 ohm plus the switch and limit in low gain.
 
-The high-gain feedback capacitors are about 100 fF. The kit draws every npn13G2's area with a 10 % sigma whatever its size, so the mirror that sets the two tails mismatched by 22 % in one sample of the first circuit, and the quad turns that difference into LO at IF. The capacitors take the IF stage's response down about 8 dB at 3.9 GHz for 0.4 dB at 500 MHz.
+The high-gain feedback capacitors are about 54 fF. The kit draws every npn13G2's area with a 10 % sigma whatever its size, so the mirror that sets the two tails mismatched by 22 % in one sample of the first circuit, and the quad turns that difference into LO at IF. The capacitors and the 1 pF at X take that LO current down before it reaches the output.
 
 The RF node's estimated wire load is gone from rf_stage, and the tail loads in mixer.spice are 2 fF, because the extraction holds each cell's own wiring and the quad sits on the RF stage's top edge, tail stub on tail stub.
 
-The project keeps its own rows on Q1's least Vce (at least 0.3 V, 0.34 V at worst), the IF DC offset (within ±25 mV) and the LO leakage at IF (at most 20 mV) over the 8 mismatch samples, the low-gain IIP3 on transistors, and monotonic compression in both modes. signoff/micromixer.toml gives each limit's reason.
+The project keeps its own rows on Q1's least Vce (at least 0.3 V, 0.34 V at worst), the IF loop's gain in each mode and the common-mode loop's margin, the Vce of every npn13G2 under a 0 dBm tone and at power-up, the quad's Vbc at -10 dBm, the recovery after a 0 dBm burst, the supply and IF common-mode settling after IREF, the model's compression, the IF DC offset (within ±25 mV) and the LO leakage at IF (at most 20 mV) over the 8 mismatch samples, the low-gain IIP3 on transistors, and monotonic compression in both modes. signoff/micromixer.toml gives each limit's reason.
 
 The model bench follows the plan's Model section, with a two-tone front-end run and the LO running, rather than the single-tone compression run of rf_stage that the Verification section names. Its G1, G3 and K_LO come from each mode's own X level, so each mode has a full parameter set, and the noise bench takes GAIN as a parameter so that the low-gain set has a noise figure too (12.2 to 14.5 dB, which no row holds). The bench also runs the whole mixer's conversion and low-gain two-tone decks at the same corner, for comparison only. The transistors' IIP3 is taken from the larger of the two IM3 products and the model's from their mean, since the model's products are equal, so the comparison errs against the model.
 

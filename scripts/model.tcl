@@ -375,7 +375,17 @@ proc if_two_tone_done {mode backoff current directory} {
         }
         lappend levels [result if_${mode}_m$level]
     }
-    lassign [rffit::cubic_fit $levels] a1 a3 intercept
+
+    # The pure-tone cube is a comparison figure only, and a product off the linear path's phase has none
+    if {[catch {rffit::cubic_fit $levels} fit]} {
+        if {![string match "signed_product: *" $fit] && ![string match "cubic_fit: * opposite signs" $fit]} {
+            error $fit
+        }
+        progress "$mode: no pure-tone B3, since $fit"
+        record b3_pure_$mode ""
+        return
+    }
+    lassign $fit a1 a3 intercept
     record b3_pure_$mode [expr {$a3 / $a1}]
 }
 
@@ -486,7 +496,9 @@ foreach {mode level} $modes {
     foreach backoff $backoffs {
         puts [format "b3_%s_m%d = %.6e" $mode $backoff [result b3_${mode}_m$backoff]]
     }
-    puts [format "b3_pure_%s = %.6e" $mode [result b3_pure_$mode]]
+    if {[result b3_pure_$mode] ne ""} {
+        puts [format "b3_pure_%s = %.6e" $mode [result b3_pure_$mode]]
+    }
     puts [format "if_iip3_%s_dbm = %.3f" $mode $if_iip3]
     puts [format "cg_%s_params_db = %.3f" $mode [decibels $gain]]
     puts [format "if_peak_%s_v = %.4f" $mode [result if_peak_$mode]]

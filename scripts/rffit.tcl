@@ -201,7 +201,8 @@ proc rffit::conjugate {phasor} {
 # (3/4)*B3 gives on the cube of the input tones: I1^2*conj(I2) at 2*f1 - f2 and I2^2*conj(I1) at 2*f2 - f1.
 # A residual within 45 degrees of the cube's phase gives its real part. One further off comes from a
 # nonlinearity with memory, which no static cube has, so B3 is then set to give the output's IM3 magnitude
-# on top of the passed IM3, with the passed IM3's sign.
+# on top of the passed IM3, with the passed IM3's sign. Where such a level's two products then disagree in
+# sign, both take the larger product's magnitude match.
 # Returns B3, the mean of every product's value, then the mean of each level, then how many products
 # were matched in magnitude.
 proc rffit::playback_fit {levels} {
@@ -228,30 +229,61 @@ proc rffit::playback_fit {levels} {
         set low_gain [combine [scale 2.0 $near_gain] -1.0 $far_gain]
         set high_gain [combine [scale 2.0 $far_gain] -1.0 $near_gain]
         set level_values {}
+        set level_sizes {}
+        set level_totals {}
+        set level_matched 0
         foreach name {lower upper} gain [list $low_gain $high_gain] input [list $low $high] \
             output [list $low_out $high_out] first [list $near $far] second [list $far $near] {
             set cube [scale 0.75 [multiply $gain [multiply [multiply $first $first] [conjugate $second]]]]
             set passed [divide [multiply $gain $input] $cube]
             set total [divide $output $cube]
             set ratio [combine $total -1.0 $passed]
-            if {abs(cos([angle $ratio])) >= cos($pi / 4.0)} {
-                set value [lindex $ratio 0]
+
+            # What B3 must add to the passed IM3 to give the output's magnitude, with the passed IM3's sign
+            set cosine [expr {cos([angle $passed])}]
+            if {abs($cosine) < cos($pi / 4.0)} {
+                set size {}
             } else {
-                # Match the magnitude, which needs the passed IM3's sign
-                set cosine [expr {cos([angle $passed])}]
-                if {abs($cosine) < cos($pi / 4.0)} {
+                set size [expr {($cosine < 0 ? -1.0 : 1.0) * ([magnitude $total] - [magnitude $passed])}]
+            }
+            lappend level_sizes $size
+            lappend level_totals [magnitude $total]
+
+            if {abs(cos([angle $ratio])) >= cos($pi / 4.0)} {
+                lappend level_values [lindex $ratio 0]
+            } else {
+                if {$size eq ""} {
                     set degrees [expr {acos(abs($cosine)) * 180.0 / $pi}]
                     error [format "playback_fit: the %s IM3 residual lies off the cube's phase, and the passed\
                         IM3 %.0f degrees off it, so the sign of B3 is undecided" $name $degrees]
                 }
-                set value [expr {($cosine < 0 ? -1.0 : 1.0) * ([magnitude $total] - [magnitude $passed])}]
-                incr matched
+                lappend level_values $size
+                incr level_matched
             }
+        }
+
+        # Products that disagree in sign, one of them off the cube's phase, come from a nonlinearity with
+        # memory that lifts one sideband and lowers the other. Match the larger product's magnitude, as the
+        # transistors' IIP3 is taken from the larger product.
+        lassign $level_values lower_value upper_value
+        if {$lower_value * $upper_value < 0} {
+            if {!$level_matched} {
+                error "playback_fit: the IM3 residuals have opposite signs"
+            }
+            lassign $level_totals lower_total upper_total
+            set size [lindex $level_sizes [expr {$lower_total >= $upper_total ? 0 : 1}]]
+            if {$size eq ""} {
+                error "playback_fit: the IM3 residuals have opposite signs, and the sign of the passed IM3 is undecided"
+            }
+            set level_values [list $size $size]
+            set level_matched 2
+        }
+        incr matched $level_matched
+        foreach value $level_values {
             if {$sign && $value * $sign < 0} {
                 error "playback_fit: the IM3 residuals have opposite signs"
             }
             set sign [expr {$value < 0 ? -1 : 1}]
-            lappend level_values $value
             lappend all $value
         }
         lappend each [expr {([lindex $level_values 0] + [lindex $level_values 1]) / 2.0}]

@@ -278,6 +278,71 @@ test playback-undecided {a residual and a passed IM3 both in quadrature with the
     rffit::playback_fit [list [list [list $near $far {*}$passed] [list $near_out $far_out {*}$products]]]
 } -returnCodes error -result {playback_fit: the lower IM3 residual lies off the cube's phase, and the passed IM3 90 degrees off it, so the sign of B3 is undecided}
 
+test playback-asymmetric {one sideband lifted off the cube's phase and the other lowered in phase take the larger one's magnitude match} -body {
+    lassign [playback_level 1.0 -4.2e4] inputs outputs
+    lassign $inputs near far low high
+    lassign $outputs near_out far_out low_out high_out
+    set near_gain [rffit::divide $near_out $near]
+    set far_gain [rffit::divide $far_out $far]
+    set turn [list [expr {cos(acos(-1) * 100.0 / 180.0)}] [expr {sin(acos(-1) * 100.0 / 180.0)}]]
+    set products {}
+    set matches {}
+    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
+        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] \
+        factor {2.0 -0.5} {
+        set passed [rffit::multiply $gain $input]
+        set residual [rffit::combine $output -1 $passed]
+        if {$factor > 0} {
+            set product [rffit::combine $passed 1 [rffit::scale $factor [rffit::multiply $turn $residual]]]
+        } else {
+            set product [rffit::combine $passed 1 [rffit::scale $factor $residual]]
+        }
+        lappend products $product
+
+        # Magnitude match of this product, in units of its cube
+        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
+        set normal [rffit::divide $passed $cube]
+        set sign [expr {[lindex $normal 0] < 0 ? -1.0 : 1.0}]
+        lappend matches [expr {$sign * ([rffit::magnitude [rffit::divide $product $cube]] - [rffit::magnitude $normal])}]
+    }
+
+    # The lifted lower sideband is the larger, so its match must come back for the level
+    lassign [rffit::playback_fit [list [list $inputs [list $near_out $far_out {*}$products]]]] fitted each matched
+    set expected [lindex $matches 0]
+    list $matched [expr {abs($fitted - $expected) < 1e-6 * abs($expected)}] [expr {$fitted == [lindex $each 0]}] \
+        [expr {[lindex $matches 0] * [lindex $matches 1] < 0}]
+} -result {2 1 1 1}
+
+test playback-asymmetric-upper {the same with the upper sideband lifted takes the upper one's match} -body {
+    lassign [playback_level 1.0 -4.2e4] inputs outputs
+    lassign $inputs near far low high
+    lassign $outputs near_out far_out low_out high_out
+    set near_gain [rffit::divide $near_out $near]
+    set far_gain [rffit::divide $far_out $far]
+    set turn [list [expr {cos(acos(-1) * 100.0 / 180.0)}] [expr {sin(acos(-1) * 100.0 / 180.0)}]]
+    set products {}
+    set matches {}
+    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
+        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] \
+        factor {-0.5 2.0} {
+        set passed [rffit::multiply $gain $input]
+        set residual [rffit::combine $output -1 $passed]
+        if {$factor > 0} {
+            set product [rffit::combine $passed 1 [rffit::scale $factor [rffit::multiply $turn $residual]]]
+        } else {
+            set product [rffit::combine $passed 1 [rffit::scale $factor $residual]]
+        }
+        lappend products $product
+        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
+        set normal [rffit::divide $passed $cube]
+        set sign [expr {[lindex $normal 0] < 0 ? -1.0 : 1.0}]
+        lappend matches [expr {$sign * ([rffit::magnitude [rffit::divide $product $cube]] - [rffit::magnitude $normal])}]
+    }
+    lassign [rffit::playback_fit [list [list $inputs [list $near_out $far_out {*}$products]]]] fitted each matched
+    set expected [lindex $matches 1]
+    list $matched [expr {abs($fitted - $expected) < 1e-6 * abs($expected)}]
+} -result {2 1}
+
 test playback-opposite {residuals of opposite signs fail} -body {
     lassign [playback_level 1.0 -4.2e4] inputs outputs
     lassign [playback_level 1.0 4.2e4] - flipped

@@ -111,6 +111,28 @@ The first common-mode loop, nMOS pairs of 5 um at 30 uA into a pMOS diode, had a
 
 With R_F at 900 ohm the current sources let X swing freely once the high-gain loop runs out of tail current at -10 dBm, the quad saturated (Vbc 0.82 V) and dragged its tails down, and the headroom bench gave Q1 a least Vce of 0.283 V at slow_cold and -20 C against the 0.3 V row. R_F of 600 ohm (RFH with MLH) raises the IF current that the loop holds from 0.47 to 0.66 mA, and Q1's least Vce is 0.339 V there, at a cost of 3 dB of high gain (15.8 dB at typ, 14.8 dB at fast_hot).
 
-## Quad Vbc under a high-gain overload (open)
+## Q5 and Q6 over 1.5 V under a 0 dBm tone
 
-The headroom bench gives the quad's largest Vbc in high gain at -10 dBm as 0.63 to 0.70 V over the three corners and both temperatures, over the plan's 0.5 V, against 0.46 V with RL1 at X. In high gain a -10 dBm tone is an overload (the input P1dB is -13.4 dBm at typ), and with a loop gain of 5 the impedance of X must stay above about 10 kohm at small signal, so only a clamp that conducts near 0.15 V below X would hold it, which needs a base or gate drive above VDD. Low gain, the mode for large signals, gives 0.27 to 0.30 V. No row holds this figure.
+The headroom bench gave Q5 and Q6 a largest Vce of 1.87 to 2.37 V at 0 dBm in high gain over the three corners (`signoff sim signoff/micromixer.toml headroom`, commit eba9c26). The class-AB rise of the quad's DC current pulls both X nodes down, and the common-mode loop slews PG at 40 uA into the gates of two 1000 um sources. Q5 and Q6 follow X down while Y stays near VDD, and the peak comes within 8 ns of the tone's start. Scratch copies of the headroom deck with if_tia changed (typ at -20 C and 2.75 V and at 85 C, slow_cold at -20 C and 2.75 V) tried four fixes. An npn catcher that held the pair's emitter 0.32 V under its level at rest met the row (1.31, 1.15 and 1.36 V), but once it conducted it took the pair's tail, and the high-gain IF amplitude fell to 1.2 mV at 0 dBm. The same catcher feeding X through a pMOS mirror did little, because the hv pMOS gives only 1 mA from 100 um at 1.1 V of Vsg. A Schottky diode from Y to X (schottky_nbl1, 40 units) met the row and the quad's Vbc, but its current, drawn through RL2, pulled the cut-off side of Y back, so the high-gain least step fell to -4.2 dB (-4.4 dB with 150 ohm in series). npn diodes from VDD to X feed X from the supply, not from Y, and kept compression monotonic, but gave 1.49 to 1.52 V. The fix that holds is a faster common-mode loop. MLP and MLN at 500/0.5 um have a quarter of the gate area, the loop follows the class-AB rise within a few ns, and with the npn clamps (two Nx = 10 per side) the headroom bench gives 1.31, 1.35 and 1.28 V at typ, slow_cold and fast_hot (commit ba5b5a5). The loop bench gives a common-mode margin of 62 to 63 deg, against 67 to 76 deg before.
+
+## Quad Vbc under a high-gain overload
+
+The headroom bench gave the quad's largest Vbc in high gain at -10 dBm as 0.63 to 0.70 V over the three corners and both temperatures, over the plan's 0.5 V, against 0.46 V with RL1 at X (commit eba9c26). The scratch runs above show that the excess is the common-mode dip of X while the common-mode loop slews, not the differential swing. Anti-parallel Schottky diodes across X lowered it only from 0.63 to 0.61 V, and a 10 uA common-mode tail (tried for the recovery row below) raised it to 0.82 V. With the quarter-area sources and the 40 uA tail the headroom bench gives 0.46, 0.48 and 0.44 V at typ, slow_cold and fast_hot (commit ba5b5a5).
+
+## Low-gain recovery after a 0 dBm burst
+
+The recovery bench at typ gave a low gain still 1.04 dB short 100 ns after the step from 0 dBm (commit eba9c26). During the burst PG moved 70 mV to feed the class-AB rise. Afterwards X sat 40 mV above Y while the loop slewed back, so MLL and MLH carried DC current and the low-gain feedback resistance changed. The limit replica VG was also kicked 0.13 V through the gates of the limits, but holding it with a large capacitor in a scratch run left the gain further off. A 10 uA common-mode tail met the row in a scratch run but raised the quad's Vbc, as above. The quarter-area sources settle the low gain in 31.5, 24.5 and 41.5 ns at typ, slow_cold and fast_hot, and the high gain in 19.5, 15 and 24.5 ns (commit ba5b5a5).
+
+## Q5 and Q6 over 1.5 V at power-up
+
+The power-up bench gave Q5 and Q6 2.0 to 2.3 V while IREF was late (commit eba9c26). With no current in the common-mode loop, PG rides VDD and MLP and MLN are off, so the quad pulls X down to about 1.2 V while Y sits at VDD. The npn clamps from VDD to X hold X within about 0.9 V of VDD, and the bench gives 1.35, 1.48 and 1.34 V at typ, slow_cold and fast_hot, at 2.75 V (commit ba5b5a5).
+
+## Noise figure from a Schottky's substrate pnp
+
+With the Schottky clamp from Y to X in a scratch netlist, the noise bench gave 14.1 dB at typ against 10.3 dB without it. The kit's schottky_nbl1 holds a parasitic pnp to the substrate, whose flicker term (af = 0.53) follows its DC base current, and ngspice's gmin of 1 pS across the reverse-biased cathode junction (2.2 V) makes that current 2 pA. With gmin at 1e-18 S the figure was 10.28 dB. The clamp was dropped for its fold-back, so no bench changes gmin.
+
+## Playback fit with a residual in quadrature
+
+With the current sources at X, the model bench stopped at typ in CI (commit eba9c26): in the high-gain playback at -30 dBm the lower IM3 residual lay 88 deg off the phase of the input's cube, so the fit could not give B3 a sign. The IF stage's two products are now unequal, the lower about four times the upper at -35 dBm, which points to a nonlinearity with memory. The fit now sets B3 for such a product so that the output's IM3 magnitude comes back on top of the passed IM3, with the passed IM3's sign, and stops only when that sign is undecided too. The model bench prints a note when it matches a product this way.
+
+With the quarter-area sources the low-gain playback failed at every corner instead (`signoff sim ... model`, commit ba5b5a5): one sideband's residual lay 67 to 73 deg off the cube's phase and lifted its product, while the other lay within 45 deg and lowered its own, so the two gave B3 opposite signs. The mean of the two magnitude matches changed sign between -35 and -30 dBm at fast_hot. Such a level now takes the larger product's magnitude match for both products, as the transistors' low-gain IIP3 is taken from the larger product.
