@@ -136,3 +136,5 @@ With the Schottky clamp from Y to X in a scratch netlist, the noise bench gave 1
 With the current sources at X, the model bench stopped at typ in CI (commit eba9c26): in the high-gain playback at -30 dBm the lower IM3 residual lay 88 deg off the phase of the input's cube, so the fit could not give B3 a sign. The IF stage's two products are now unequal, the lower about four times the upper at -35 dBm, which points to a nonlinearity with memory. The fit now sets B3 for such a product so that the output's IM3 magnitude comes back on top of the passed IM3, with the passed IM3's sign, and stops only when that sign is undecided too. The model bench prints a note when it matches a product this way.
 
 With the quarter-area sources the low-gain playback failed at every corner instead (`signoff sim ... model`, commit ba5b5a5): one sideband's residual lay 67 to 73 deg off the cube's phase and lifted its product, while the other lay within 45 deg and lowered its own, so the two gave B3 opposite signs. The mean of the two magnitude matches changed sign between -35 and -30 dBm at fast_hot. Such a level now takes the larger product's magnitude match for both products, as the transistors' low-gain IIP3 is taken from the larger product.
+
+At slow_cold the same run stopped on the IF stage's pure-tone comparison (the low-gain IM3 on pure tones lay 79 deg off the linear path's phase). That figure gates nothing and feeds no parameter, so the bench now prints why it gives no pure-tone B3 for that mode and goes on.
