@@ -162,6 +162,6 @@ The project keeps its own rows on Q1's least Vce (at least 0.3 V, 0.34 V at wors
 
 The model bench follows the plan's Model section, with a two-tone front-end run and the LO running, rather than the single-tone compression run of rf_stage that the Verification section names. Its G1, G3 and K_LO come from each mode's own X level, so each mode has a full parameter set, and the noise bench takes GAIN as a parameter so that the low-gain set has a noise figure too (12.2 to 14.5 dB, which no row holds). The bench also runs the whole mixer's conversion and low-gain two-tone decks at the same corner, for comparison only. The transistors' IIP3 is taken from the larger of the two IM3 products and the model's from their mean, since the model's products are equal, so the comparison errs against the model.
 
-The second circuit fault is a slip in if_tia's tail device, 32 um wide in place of 320 um, rather than a GAIN buffer with one inverter. Swapped modes would give the model's low-gain row the high-gain parameters, whose IIP3 is -4.9 dBm at typ on transistors and in the model, inside the -5 dBm limit, so the row would not fail. The narrow tail gives 0.4 mA in place of 3.2 mA at typ, and the model's low-gain IIP3 falls to -14.1, -13.3 and -17.4 dBm at the three corners in the fault check of the CI run.
+The second circuit fault is a slip in if_tia's tail device, 32 um wide in place of 320 um, rather than a GAIN buffer with one inverter. Swapped modes would give the model's low-gain row the high-gain parameters, whose IIP3 is -4.9 dBm at typ on transistors and in the model, inside the -5 dBm limit, so the row would not fail. The narrow tail gives 0.4 mA in place of 3.2 mA at typ, and the model's low-gain IIP3 fell to -14.1, -13.3 and -17.4 dBm at the three corners in the fault check of the CI run on commit 44da848. The fault is now judged on the own row model_typ, the same figure at typ alone, so that CI runs the model bench once under it, as the function fault is judged on function_typ.
 
 NB is an RC-filtered copy of the IREF diode's gate (1.9 kohm and 2 pF), not the same net, because a schematic cannot tie two ports together. The filter also keeps noise on the IREF pin off the current sinks.

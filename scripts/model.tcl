@@ -28,6 +28,9 @@ set benches [file join $root benches]
 set modes {hg 1 lg 0}
 set backoffs {35 30}
 
+# Largest spread of the two modes' X levels at which they share the front-end runs, in mV
+set shared_front_mv 1.0
+
 # Levels of the front end's sweep in dBm, of the IF stage's tone in amperes, and of the whole mixer's tone in dBm
 # The whole mixer's small-signal gain is taken at -30 dBm, the first level of the model's own sweep.
 set sweep_powers {-22 -19 -16 -13 -10 -7 -4 -1 2 5}
@@ -208,31 +211,56 @@ proc operating_point_done {directory} {
         progress [format "%s: X held at %.4f V, quad %.1f and %.1f uA, IF common mode %.4f V" $mode \
             [result x_level_$mode] [expr {[result iq_p_$mode] * 1e6}] [expr {[result iq_n_$mode] * 1e6}] \
             [result vcm_if_$mode]]
-        front_end_submit $mode $level
+    }
+
+    # Where the two modes hold X at the same level, one set of front-end runs serves both
+    set spread [expr {abs([result x_level_hg] - [result x_level_lg]) * 1e3}]
+    if {$spread <= $::shared_front_mv} {
+        progress [format "front end: X levels %.2f mV apart, so one set of front-end runs serves both modes" $spread]
+        front_submit hg {hg lg}
+    } else {
+        front_submit hg hg
+        front_submit lg lg
+    }
+    foreach {mode level} $::modes {
+        stage_submit $mode $level
     }
     mixer_submit
 }
 
-# Front end and IF stage runs of one mode
+# Call a callback for each mode that shares one run
+proc shared_done {callback modes args} {
+    set directory [lindex $args end]
+    set rest [lrange $args 0 end-1]
+    foreach mode $modes {
+        {*}$callback $mode {*}$rest $directory
+    }
+}
+
+# Front-end runs at the X level of one mode, for every mode in `modes`
 # The two-tone runs and their playbacks into the IF stage take longest, so they are queued ahead of the rest.
-proc front_end_submit {mode level} {
+proc front_submit {mode modes} {
     set x_level [result x_level_$mode]
-    set currents [list gain_level $level iq_p [result iq_p_$mode] iq_n [result iq_n_$mode]]
     foreach backoff $::backoffs {
         set emf [expr {2.0 * [available -$backoff]}]
         jobs::submit front_${mode}_m$backoff 0 \
             [set_params [deck [file join $::benches model front_two_tone.sp]] [list x_level $x_level tone_emf $emf]] \
-            [list front_two_tone_done $mode $backoff]
+            [list shared_done front_two_tone_done $modes $backoff]
     }
     set emf [expr {2.0 * [available -40]}]
     jobs::submit front_tone_$mode 1 \
         [set_params [deck [file join $::benches model front_tone.sp]] [list x_level $x_level rf_emf $emf]] \
-        [list front_tone_done $mode]
+        [list shared_done front_tone_done $modes]
+    set text [set_params [deck [file join $::benches model front_sweep.sp]] [list x_level $x_level]]
+    jobs::submit front_sweep_$mode 1 [rffit::set_foreach $text power $::sweep_powers] \
+        [list shared_done front_sweep_done $modes]
+}
+
+# IF stage runs of one mode
+proc stage_submit {mode level} {
+    set currents [list gain_level $level iq_p [result iq_p_$mode] iq_n [result iq_n_$mode]]
     jobs::submit if_ac_$mode 1 [set_params [deck [file join $::benches model if_ac.sp]] $currents] \
         [list if_ac_done $mode]
-
-    set text [set_params [deck [file join $::benches model front_sweep.sp]] [list x_level $x_level]]
-    jobs::submit front_sweep_$mode 1 [rffit::set_foreach $text power $::sweep_powers] [list front_sweep_done $mode]
     set quiescent [expr {sqrt([result iq_p_$mode] * [result iq_n_$mode])}]
     set text [set_params [deck [file join $::benches model if_swing.sp]] [list gain_level $level iq $quiescent]]
     jobs::submit if_swing_$mode 1 [rffit::set_foreach $text amplitude $::swing_amplitudes] [list if_swing_done $mode]
@@ -295,16 +323,12 @@ proc front_two_tone_done {mode backoff directory} {
     progress [format "%s: front end at -%d dBm per tone, IF current %.2f uA, IM3 %.1f dBc" \
         $mode $backoff [expr {$tone * 1e6}] [decibels [expr {$product / $tone}]]]
 
-    # Play the recording back into the IF stage, and drive it with pure tones of the same size
+    # Play the recording back into the IF stage
     set name playback_${mode}_m$backoff
     file mkdir [file join $::folder $name]
     rffit::write_table [file join $::folder $name quad_current.txt] $times $quad_p $quad_n
     set text [set_params [deck [file join $::benches model if_playback.sp]] [list gain_level [dict get $::modes $mode]]]
     jobs::submit $name 0 $text [list playback_done $mode $backoff $phasors]
-    set currents [list gain_level [dict get $::modes $mode] iq_p [result iq_p_$mode] iq_n [result iq_n_$mode] \
-        tone_amp $tone]
-    jobs::submit if_${mode}_m$backoff 2 [set_params [deck [file join $::benches model if_two_tone.sp]] $currents] \
-        [list if_two_tone_done $mode $backoff $tone]
 
     set levels {}
     foreach level $::backoffs {
@@ -356,37 +380,6 @@ proc playback_done {mode backoff inputs directory} {
     foreach level $::backoffs value $each {
         record b3_${mode}_m$level $value
     }
-}
-
-# IF stage on pure tones; kept as a figure, to show what the LO harmonics in the quad's current add
-proc if_two_tone_done {mode backoff current directory} {
-    lassign [rffit::read_wrdata [file join $directory if_two_tone.txt] 2 1000] times values
-    set phasors [tone_phasors $times $values]
-    record if_${mode}_m$backoff [linsert $phasors 0 $current]
-    lassign $phasors near far low high
-    set tone [expr {([rffit::magnitude $near] + [rffit::magnitude $far]) / 2.0}]
-    set product [expr {([rffit::magnitude $low] + [rffit::magnitude $high]) / 2.0}]
-    progress [format "%s: IF stage on pure tones at the -%d dBm current, IF %.2f mV, IM3 %.1f dBc" \
-        $mode $backoff [expr {$tone * 1e3}] [decibels [expr {$product / $tone}]]]
-    set levels {}
-    foreach level $::backoffs {
-        if {![dict exists $::results if_${mode}_m$level]} {
-            return
-        }
-        lappend levels [result if_${mode}_m$level]
-    }
-
-    # The pure-tone cube is a comparison figure only, and a product off the linear path's phase has none
-    if {[catch {rffit::cubic_fit $levels} fit]} {
-        if {![string match "signed_product: *" $fit] && ![string match "cubic_fit: * opposite signs" $fit]} {
-            error $fit
-        }
-        progress "$mode: no pure-tone B3, since $fit"
-        record b3_pure_$mode ""
-        return
-    }
-    lassign $fit a1 a3 intercept
-    record b3_pure_$mode [expr {$a3 / $a1}]
 }
 
 # Noise figure, the worse switching state
@@ -495,9 +488,6 @@ foreach {mode level} $modes {
     puts [format "front_iip3_%s_dbm = %.3f" $mode [result front_iip3_$mode]]
     foreach backoff $backoffs {
         puts [format "b3_%s_m%d = %.6e" $mode $backoff [result b3_${mode}_m$backoff]]
-    }
-    if {[result b3_pure_$mode] ne ""} {
-        puts [format "b3_pure_%s = %.6e" $mode [result b3_pure_$mode]]
     }
     puts [format "if_iip3_%s_dbm = %.3f" $mode $if_iip3]
     puts [format "cg_%s_params_db = %.3f" $mode [decibels $gain]]

@@ -137,4 +137,4 @@ With the current sources at X, the model bench stopped at typ in CI (commit eba9
 
 With the quarter-area sources the low-gain playback failed at every corner instead (`signoff sim ... model`, commit ba5b5a5): one sideband's residual lay 67 to 73 deg off the cube's phase and lifted its product, while the other lay within 45 deg and lowered its own, so the two gave B3 opposite signs. The mean of the two magnitude matches changed sign between -35 and -30 dBm at fast_hot. Such a level now takes the larger product's magnitude match for both products, as the transistors' low-gain IIP3 is taken from the larger product.
 
-At slow_cold the same run stopped on the IF stage's pure-tone comparison (the low-gain IM3 on pure tones lay 79 deg off the linear path's phase). That figure gates nothing and feeds no parameter, so the bench now prints why it gives no pure-tone B3 for that mode and goes on.
+At slow_cold the same run stopped on the IF stage's pure-tone comparison (the low-gain IM3 on pure tones lay 79 deg off the linear path's phase). That figure gated nothing and fed no parameter, so the pure-tone runs have left the model bench, which also shortens CI.
