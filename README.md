@@ -65,7 +65,7 @@ The table holds every row of the specification and the project's own rows, from 
 
 The rated input is -10 dBm available at RFIN, where the quad stays forward-active and Q1 keeps 0.3 V of Vce. The absolute maximum is 0 dBm in either mode, with GAIN toggled, at 2.25 to 2.75 V and -20 to 85 C: devices may saturate there but no npn13G2 sees more than 1.5 V, and the gain comes back within 1 dB in 50 ns. Power is 21.6 mW at typ and 24.2 mW at fast_hot (2.75 V, 85 C), in either mode. The input P1dB is -13.6 dBm in high gain at every corner and -6.8 to -7.9 dBm in low gain (compression benches).
 
-The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad. The eight crossings in doc/crossings.md and the 300-sample mismatch run in doc/mismatch.md are records outside CI, each naming the commit it ran on.
+The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad. The 300-sample mismatch run in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. The crossings were not rerun on the present IF stage, so they describe the earlier circuit of their commit.
 
 doc/datasheet.md is the user guide, with the model's parameters at each corner and its valid range.
 
@@ -97,6 +97,8 @@ Run the project's tests and the whole sign-off:
 `make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner, and `make sim BENCH=model` runs the model bench, which takes the real-number model's parameters from block runs at the corner, runs the model in Icarus and compares it with the whole mixer on transistors. `make model` runs the model's self-checking testbench on the committed typical parameters. `make layout` draws rf_stage and quad into build/layout/ (Magic in batch, with the kit's KLayout PCells for the devices). `make test` draws the layouts, runs the tcltest cases in tests/ and then `signoff run` on every configuration in signoff/ (micromixer, quad, rf_stage), and fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 `make datasheet` copies the model's typical parameters from the last sign-off run into model/micromixer_params.sv, runs the datasheet's benches at typ (datasheet/datasheet.toml) and the model's testbench, and draws the plots in doc/datasheet/. It takes about 3 minutes and needs a `make signoff` before it. doc/datasheet.md is the user guide.
+
+`make mismatch` runs the conversion bench over 300 fixed-seed mismatch samples at typ (mismatch/mismatch.toml, outside CI) and rewrites doc/mismatch.md with the mean, sigma, worst and yield of the high-gain conversion gain, the IF offset and the LO leakage. It takes about 30 minutes on 8 cores.
 
 `make crossings` runs the shortest bench of each block at the eight crossings of crossings/crossings.toml and rewrites doc/crossings.md. It takes about 5 minutes on 8 cores, and CI never runs it.
 
