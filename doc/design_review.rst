@@ -130,7 +130,7 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R22
      - Nothing showed power-up with IREF late, and the 8-sample mismatch rows had thin margins.
      - minor
-     - A power-up bench ramps VDD in 1 us and IREF 1 us later, in each mode, with the LO off. ``make mismatch`` runs the conversion bench over 300 samples at typ and writes doc/mismatch.md.
+     - A power-up bench ramps VDD in 1 us and IREF 1 us later, in each mode, with the LO off. ``make mismatch`` runs the conversion bench over 300 samples at typ and writes doc/mismatch.md. On commit e236730 every sample is inside every limit: high-gain gain 15.79 dB mean, 0.21 dB sigma, 15.0 dB worst; IF offset 8.25 mV sigma, -24.76 mV worst; LO leakage 3.75 mV mean, 13.97 mV worst.
      - power-up bench, own rows powerup_vce_max (1.48 V at worst, slow_cold at 2.75 V), powerup_supply_settle and powerup_if_common_settle at every corner; doc/mismatch.md
    * - R23
      - More tail current does not raise the loop gain, since gm5·RL2 is the RL2 drop over Vt whatever the current, and a fixed source at X raises the quad's Vbc under a -10 dBm tone.
