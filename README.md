@@ -67,6 +67,8 @@ The rated input is -10 dBm available at RFIN, where the quad stays forward-activ
 
 The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad. The 300-sample mismatch run in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. The crossings were not rerun on the present IF stage, so they describe the earlier circuit of their commit.
 
+`.ci/run` on a clean clone of commit cfa17e1, which judges the model fault on the own row model_typ and runs the 0 dBm level as the bench overload, also ended SIGNOFF PASS for signoff/micromixer.toml (39 of 39 rows, both faults caught) and took 28 min 13 s on 8 cores, over the 25 minute target. Its spec check took 1165 s and its fault check 492 s, almost all of it the model bench under the model fault, which runs at most three ngspice processes at once.
+
 doc/datasheet.md is the user guide, with the model's parameters at each corner and its valid range.
 
 ## Ports
