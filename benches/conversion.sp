@@ -5,10 +5,14 @@
 .param rf_emf=6.3246m
 .param lo_emf=0.8944
 
-* RF source, three tones at -40 dBm available
+* RF source, five tones at -40 dBm available
+* The tones at 4.9 and 5.4 GHz land at IF 1.0 and 1.5 GHz, where the products of 2.4 and 5.5 GHz
+* blockers fall, so the IF stage's rejection there includes the front end as a blocker sees it.
 vrf1 rf1 0 dc 0 sin(0 {rf_emf} 3.95g)
 vrf2 rf2 rf1 dc 0 sin(0 {rf_emf} 4.0g)
-vrf3 rf_s rf2 dc 0 sin(0 {rf_emf} 4.4g)
+vrf3 rf3 rf2 dc 0 sin(0 {rf_emf} 4.4g)
+vrf4 rf4 rf3 dc 0 sin(0 {rf_emf} 4.9g)
+vrf5 rf_s rf4 dc 0 sin(0 {rf_emf} 5.4g)
 
 * Ports, LO at 0 dBm into 100 ohm differential
 .include ports.inc
@@ -40,10 +44,16 @@ foreach level 1 0
   let a50 = 2*sqrt(mean(vd*cos(50e6*phase))^2 + mean(vd*sin(50e6*phase))^2)
   let a100 = 2*sqrt(mean(vd*cos(100e6*phase))^2 + mean(vd*sin(100e6*phase))^2)
   let a500 = 2*sqrt(mean(vd*cos(500e6*phase))^2 + mean(vd*sin(500e6*phase))^2)
+  let a1000 = 2*sqrt(mean(vd*cos(1000e6*phase))^2 + mean(vd*sin(1000e6*phase))^2)
+  let a1500 = 2*sqrt(mean(vd*cos(1500e6*phase))^2 + mean(vd*sin(1500e6*phase))^2)
   let gain = db(a100/vavail)
   let flatness = db(a500/a50)
+  let gain_1g0 = db(a1000/a50)
+  let gain_1g5 = db(a1500/a50)
   echo "cg_{$mode}_db = $&gain"
   echo "if_flat_{$mode}_db = $&flatness"
+  echo "if_1g0_{$mode}_db = $&gain_1g0"
+  echo "if_1g5_{$mode}_db = $&gain_1g5"
 
   * Take the DC offset and the LO leakage at IF from the same window
   let offset = mean(vd)*1000

@@ -7,15 +7,16 @@ iref 0 iref 50u
 rref iref 0 10meg
 
 * RF source, one tone at -10 dBm available unless the run alters it
-vrf rf_s 0 dc 0 sin(0 {rf_emf} 4.0g)
+* The tone starts at 10 ns, once the LO has settled alone, so that its onset is part of the record.
+vrf rf_s 0 dc 0 sin(0 {rf_emf} 4.0g 10n)
 rrf rf_s rfin 50
 cpad rfin 0 80f
 
 * LO source, 0 dBm into 100 ohm differential, through DC blocks
 .include lo_port.inc
 
-* GAIN from a CMOS driver: high, low at 20 ns, high again at 45 ns
-vgain gain_s 0 pwl(0 {vdd} 20n {vdd} 21n 0 45n 0 46n {vdd})
+* GAIN from a CMOS driver: high, low at 30 ns, high again at 55 ns
+vgain gain_s 0 pwl(0 {vdd} 30n {vdd} 31n 0 55n 0 56n {vdd})
 rgain gain_s gain 200
 
 * IF load of the next stage
@@ -51,8 +52,8 @@ foreach level $levels
   end
   reset
 
-  * Run the tone through both GAIN edges
-  tran 2p 70n 5n
+  * Record from the tone's onset through both GAIN edges, and take every figure over all of it
+  tran 2p 80n 10n
 
   * Collect each npn13G2's largest Vce
   let vce_most = 0
@@ -67,7 +68,7 @@ foreach level $levels
   echo "largest Vce at $level dBm in $vce_device"
   echo "vce_max{$tag}_v = $&vce_most"
 
-  * Log the quad's largest Vbc in each mode and the X and Y common mode
+  * Take the quad's largest Vbc over the whole record, and log it in each mode
   let vbc_a = v(xdut.xcore.xfront.qbp) - v(xdut.xcore.xp)
   let vbc_b = v(xdut.xcore.xfront.qbn) - v(xdut.xcore.xn)
   let vbc_c = v(xdut.xcore.xfront.qbp) - v(xdut.xcore.xn)
@@ -75,22 +76,23 @@ foreach level $levels
   let vbc_ab = (vbc_a + vbc_b + abs(vbc_a - vbc_b))/2
   let vbc_cd = (vbc_c + vbc_d + abs(vbc_c - vbc_d))/2
   let vbc = (vbc_ab + vbc_cd + abs(vbc_ab - vbc_cd))/2
-  meas tran quad_vbc_hg{$tag}_v max vbc from=10n to=20n
-  meas tran quad_vbc_lg{$tag}_v max vbc from=30n to=45n
-  let vbc_hg = quad_vbc_hg{$tag}_v
-  let vbc_lg = quad_vbc_lg{$tag}_v
-  let vbc_worst = (vbc_hg + vbc_lg + abs(vbc_hg - vbc_lg))/2
+  let vbc_worst = vecmax(vbc)
+  meas tran quad_vbc_onset{$tag}_v max vbc from=10n to=30n
+  meas tran quad_vbc_lg{$tag}_v max vbc from=30n to=55n
+  meas tran quad_vbc_back{$tag}_v max vbc from=55n to=80n
   echo "quad_vbc{$tag}_v = $&vbc_worst"
+
+  * Log the X, Y and IF common mode in each mode
   let x_common = (v(xdut.xcore.xp) + v(xdut.xcore.xn))/2
   let y_common = (v(xdut.xcore.xif.yp) + v(xdut.xcore.xif.yn))/2
   let if_common = (v(ifp) + v(ifn))/2
-  meas tran x_common_hg{$tag}_v avg x_common from=10n to=20n
-  meas tran x_common_lg{$tag}_v avg x_common from=35n to=45n
-  meas tran y_common_hg{$tag}_v avg y_common from=10n to=20n
-  meas tran y_common_lg{$tag}_v avg y_common from=35n to=45n
-  meas tran if_common_hg{$tag}_v avg if_common from=10n to=20n
-  meas tran if_common_lg{$tag}_v avg if_common from=35n to=45n
-  meas tran if_common_end{$tag}_v avg if_common from=60n to=70n
+  meas tran x_common_hg{$tag}_v avg x_common from=20n to=30n
+  meas tran x_common_lg{$tag}_v avg x_common from=45n to=55n
+  meas tran y_common_hg{$tag}_v avg y_common from=20n to=30n
+  meas tran y_common_lg{$tag}_v avg y_common from=45n to=55n
+  meas tran if_common_hg{$tag}_v avg if_common from=20n to=30n
+  meas tran if_common_lg{$tag}_v avg if_common from=45n to=55n
+  meas tran if_common_end{$tag}_v avg if_common from=70n to=80n
   let x_least = vecmin(x_common)
   let y_least = vecmin(y_common)
   let x_drop = v(vdd)[0] - x_least

@@ -88,6 +88,8 @@ foreach mode {hg lg} {
         set current [tian::read_columns [file join $folder ${mode}_current.txt] 2]
         lassign [tian::differential_ratio $voltage $current] frequencies ratios
         lassign [tian::phase_margin $frequencies $ratios] margin crossing
+        set at_100mhz [tian::magnitude_at $frequencies $ratios 100e6]
+        set at_500mhz [tian::magnitude_at $frequencies $ratios 500e6]
 
         set divider [tian::divider [lindex [tian::read_columns [file join $folder ${mode}_divider_y.txt] 6] 0] \
                          [lindex [tian::read_columns [file join $folder ${mode}_divider_x.txt] 6] 0]]
@@ -102,6 +104,8 @@ foreach mode {hg lg} {
     set low [lindex $ratios 0]
     set cm_low [lindex $cm_ratios 0]
     puts [format "loop_gain_%s_1mhz = %.4g" $mode [expr {hypot([lindex $low 0], [lindex $low 1])}]]
+    puts [format "loop_gain_%s_100mhz = %.4g" $mode $at_100mhz]
+    puts [format "loop_gain_%s_500mhz = %.4g" $mode $at_500mhz]
     puts [format "divider_%s = %.4g" $mode $divider]
     puts [format "crossing_%s_ghz = %.4g" $mode [expr {$crossing / 1e9}]]
     puts [format "pm_%s_deg = %.4g" $mode $margin]

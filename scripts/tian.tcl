@@ -2,7 +2,7 @@
 
 namespace eval tian {
     namespace export insert_probe insert_gate_probe collectors read_columns return_ratio phase_margin \
-        differential_ratio single_ratio divider
+        magnitude_at differential_ratio single_ratio divider
 }
 
 # Split a netlist line into words, with the cell's subcircuit bounds marked
@@ -213,6 +213,32 @@ proc tian::phase_margin {frequencies ratios} {
         error "phase_margin: the return ratio never crosses unity"
     }
     return $worst
+}
+
+# Magnitude of the return ratio at one frequency, interpolated in log-log between the sweep's points
+proc tian::magnitude_at {frequencies ratios frequency} {
+    if {[llength $frequencies] != [llength $ratios] || [llength $frequencies] < 2} {
+        error "magnitude_at: needs matching frequency and ratio lists of two or more points"
+    }
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "magnitude_at: '$frequency' is not a frequency"
+    }
+    set previous {}
+    foreach point $frequencies ratio $ratios {
+        set magnitude [expr {hypot([lindex $ratio 0], [lindex $ratio 1])}]
+        if {$previous ne {}} {
+            lassign $previous last_point last_magnitude
+            if {$point <= $last_point} {
+                error "magnitude_at: the sweep's frequencies do not rise"
+            }
+            if {$frequency >= $last_point && $frequency <= $point} {
+                set share [expr {log($frequency / $last_point) / log($point / $last_point)}]
+                return [expr {exp(log($last_magnitude) + $share * (log($magnitude) - log($last_magnitude)))}]
+            }
+        }
+        set previous [list $point $magnitude]
+    }
+    error "magnitude_at: [format %g $frequency] Hz lies outside the sweep"
 }
 
 # Check that two runs sample the same frequencies

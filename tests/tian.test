@@ -107,6 +107,29 @@ test margin-positive-feedback {a return ratio that starts negative is an error} 
     tian::phase_margin $frequencies $ratios
 } -returnCodes error -match glob -result {*not negative feedback*}
 
+test magnitude-two-pole {the magnitude of a two-pole loop between sweep points has its known value} -body {
+    lassign [two_pole 10.0 1e6 2e7] frequencies ratios
+    set at_1e8 [tian::magnitude_at $frequencies $ratios 1e8]
+    set expected [expr {10.0 / hypot(1.0, 100.0) / hypot(1.0, 5.0)}]
+    expr {abs($at_1e8 / $expected - 1) < 0.01}
+} -result 1
+
+test magnitude-falls {a falling loop gives the lower magnitude at the higher frequency, not the reverse} -body {
+    lassign [polar {1e6 8 0  1e8 4 -60  1e9 1 -100}] frequencies ratios
+    list [format %.3f [tian::magnitude_at $frequencies $ratios 1e8]] \
+        [format %.3f [tian::magnitude_at $frequencies $ratios [expr {sqrt(1e8 * 1e9)}]]]
+} -result {4.000 2.000}
+
+test magnitude-outside {a frequency outside the sweep is an error} -body {
+    lassign [polar {1e6 8 0  1e8 4 -60}] frequencies ratios
+    tian::magnitude_at $frequencies $ratios 5e8
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test magnitude-garbled {a garbled frequency is an error} -body {
+    lassign [polar {1e6 8 0  1e8 4 -60}] frequencies ratios
+    tian::magnitude_at $frequencies $ratios 1e8x
+} -returnCodes error -match glob -result {*not a frequency*}
+
 test ratio-ideal-loop {both injections through ngspice give the return ratio worked by hand} -setup {
     set folder [makeDirectory tian_run]
     file copy -force [file join $cases tian_loop.sp] $folder
