@@ -1,4 +1,4 @@
-# Tests of the mismatch yield table
+# Tests of the mismatch table
 
 package require tcltest
 namespace import ::tcltest::*
@@ -10,7 +10,7 @@ set window {name offset min -25 max 25}
 
 proc rounded {figures} {
     set result {}
-    foreach key {count mean sigma worst where yield} {
+    foreach key {count mean sigma below above worst where inside} {
         set value [dict get $figures $key]
         if {[string is double -strict $value]} {
             set value [format %.4g $value]
@@ -20,13 +20,40 @@ proc rounded {figures} {
     return $result
 }
 
-test statistics-known {four samples give their mean, sample sigma, worst and yield} -body {
+test statistics-known {four samples give their mean, sample sigma, distance, worst and share inside} -body {
     rounded [mismatch::statistics $floor {s1 10 s2 12 s3 14 s4 16}]
-} -result {count 4 mean 13 sigma 2.582 worst 10 where s1 yield 0.75}
+} -result {count 4 mean 13 sigma 2.582 below 0.3873 above {} worst 10 where s1 inside 0.75}
 
 test statistics-order {the worst sample is found when it comes last} -body {
     rounded [mismatch::statistics $floor {s4 16 s3 14 s2 12 s1 10}]
-} -result {count 4 mean 13 sigma 2.582 worst 10 where s1 yield 0.75}
+} -result {count 4 mean 13 sigma 2.582 below 0.3873 above {} worst 10 where s1 inside 0.75}
+
+test statistics-distances {a window gives the distance to each limit, the nearer one smaller, in both orders} -body {
+    set first [mismatch::statistics $window {a 4 b 6 c 8 d 10}]
+    set second [mismatch::statistics $window {d 10 c 8 b 6 a 4}]
+    list [format %.3f [dict get $first below]] [format %.3f [dict get $first above]] \
+        [format %.3f [dict get $second below]] [format %.3f [dict get $second above]]
+} -result {12.394 6.971 12.394 6.971}
+
+test statistics-beyond {a mean beyond its limit gives a negative distance} -body {
+    format %.3f [dict get [mismatch::statistics $floor {a 9 b 11}] below]
+} -result -1.414
+
+test statistics-flat {samples with no spread give no distance and fail} -body {
+    mismatch::statistics $floor {a 13 b 13}
+} -returnCodes error -match glob -result {*no spread*}
+
+test corner-one {the corner is taken from the samples' names} -body {
+    mismatch::corner gain {{fast_hot sample 1} 3 {fast_hot sample 2} 4}
+} -result fast_hot
+
+test corner-mixed {samples from two corners in one row fail} -body {
+    mismatch::corner gain {{typ sample 1} 3 {fast_hot sample 2} 4}
+} -returnCodes error -match glob -result {*2 corners*}
+
+test corner-garbled {a value that is no mismatch sample fails} -body {
+    mismatch::corner gain {typ 3}
+} -returnCodes error -match glob -result {*no mismatch sample*}
 
 test statistics-window {a window takes the sample nearest or beyond either edge, in both orders} -body {
     list [dict get [mismatch::statistics $window {a -20 b 30 c 4}] worst] \
@@ -35,7 +62,7 @@ test statistics-window {a window takes the sample nearest or beyond either edge,
 } -result {30 30 -20}
 
 test statistics-edge {a sample on the limit counts as inside} -body {
-    dict get [mismatch::statistics $floor {a 12 b 13}] yield
+    dict get [mismatch::statistics $floor {a 12 b 13}] inside
 } -result 1.0
 
 test statistics-one {one sample gives no sigma and fails} -body {
@@ -46,7 +73,7 @@ test document-table {the table gives each row's figures and marks a worst sample
     set config [crossings::read_config [file join $cases mismatch.toml]]
     set text [mismatch::document $config [file join $cases run] {heading}]
     lrange [split $text \n] 4 7
-} -result {{| Row | Limit | Samples | Mean | Sigma | Worst | Worst sample | Inside the limit |} |---|---|---|---|---|---|---|---| {| gain | at least 12 dB | 4 | 13 | 2.582 | 10* | typ sample 1 | 75.0% |} {| offset | at least -25, at most 25 mV | 4 | 3 | 20.69 | 30* | typ sample 3 | 75.0% |}}
+} -result {{| Row | Corner | Limit | Samples | Mean | Sigma | Lower limit (sigma) | Upper limit (sigma) | Worst | Worst sample | Inside the limit |} |---|---|---|---|---|---|---|---|---|---|---| {| gain | typ | at least 12 dB | 4 | 13 | 2.582 | 0.39 | - | 10* | typ sample 1 | 75.0% |} {| offset | typ | at least -25, at most 25 mV | 4 | 3 | 20.69 | 1.35 | 1.06 | 30* | typ sample 3 | 75.0% |}}
 
 test document-missing {a run folder with no values fails} -body {
     set config [crossings::read_config [file join $cases mismatch.toml]]
