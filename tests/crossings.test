@@ -42,6 +42,12 @@ test least-window {a window takes the value nearest either edge} -body {
     list [crossings::least $window {a 5.5 b 0.25}] [crossings::least $window {b 0.25 a 5.5}]
 } -result {{b 0.25 0.25} {b 0.25 0.25}}
 
+test least-droop {a window about zero takes the value nearest either edge, in both orders} -body {
+    set droop {name droop min -0.5 max 0.5}
+    list [crossings::least $droop {a -0.25 b 0.375}] [crossings::least $droop {b 0.375 a -0.25}] \
+        [crossings::margin $droop -0.75]
+} -result {{b 0.125 0.375} {b 0.125 0.375} -0.25}
+
 test figures-read {figures are read from a run log, a measure's extra words ignored} -body {
     crossings::read_figures [file join $cases run spec gain cold run.log]
 } -result {supply_mw 1.600000e+01 gain_db 6.5}
@@ -76,6 +82,11 @@ test config-read {corners and rows are read in order} -body {
 test config-no-limit {a row with no limit fails} -body {
     crossings::read_config [scratch nolimit.toml "\[\[corner\]\]\nname = \"cold\"\n\[\[spec\]\]\nname = \"gain\"\nfigure = \"gain.gain_db\"\n"]
 } -returnCodes error -match glob -result {*row gain has no limit}
+
+test config-negative {a negative minimum is read and written as a limit} -body {
+    set config [crossings::read_config [scratch droop.toml "\[\[corner\]\]\nname = \"cold\"\n\[\[spec\]\]\nname = \"droop\"\nfigure = \"conversion.if_flat_hg_db\"\nmin = -0.5\nmax = 0.5\n"]]
+    crossings::limit_text [lindex [dict get $config specs] 0]
+} -result {at least -0.5, at most 0.5}
 
 test document-table {the document marks a miss and names the least margin of each row} -body {
     set config [crossings::read_config [file join $cases crossings.toml]]

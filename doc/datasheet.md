@@ -47,7 +47,7 @@ The micromixer converts a 3.1 to 4.8 GHz ultra-wideband RF signal to a different
 | Reference | 50 uA into IREF |
 | GAIN | static in use; the switch gates are slowed to edges of about 5 ns |
 | RF level | rated input -10 dBm available; absolute maximum 0 dBm in either mode over the whole supply and temperature range, where devices may saturate but no npn13G2 exceeds 1.5 V of Vce and the gain recovers within 1 dB in 50 ns |
-| Power-up | IREF may arrive after VDD; the supply current and IF common mode settle within 2 us of IREF reaching 50 uA |
+| Power-up | IREF may arrive after VDD; once IREF steps to 50 uA, the supply current and IF common mode settle within 1 % in 2 us |
 
 Power is 21.6 mW at typ and 24.2 mW at fast_hot (ff, 2.75 V, 85 C) in either mode, from the conversion bench of the CI run on commit e236730.
 

@@ -138,3 +138,7 @@ With the current sources at X, the model bench stopped at typ in CI (commit eba9
 With the quarter-area sources the low-gain playback failed at every corner instead (`signoff sim ... model`, commit ba5b5a5): one sideband's residual lay 67 to 73 deg off the cube's phase and lifted its product, while the other lay within 45 deg and lowered its own, so the two gave B3 opposite signs. The mean of the two magnitude matches changed sign between -35 and -30 dBm at fast_hot. Such a level now takes the larger product's magnitude match for both products, as the transistors' low-gain IIP3 is taken from the larger product.
 
 At slow_cold the same run stopped on the IF stage's pure-tone comparison (the low-gain IM3 on pure tones lay 79 deg off the linear path's phase). That figure gated nothing and fed no parameter, so the pure-tone runs have left the model bench, which also shortens CI.
+
+## IF loop gain under 5 at the crossing ss_res_bcs_hot
+
+The crossings row loop_gain_hg gave 4.68 at ss_res_bcs_hot (`signoff sim crossings/crossings.toml loop --corner ss_res_bcs_hot --samples 0` on commit 5d7be93 with the loop-gain rows added to the crossings, rf_stage and quad extracted), against at least 5, while loop_gain_lg gave 5.50. The loop gain is about the drop across the feedback over Vt, so it is least with bcs resistors and slow HBTs at 85 C, a pairing that none of the three sign-off corners makes. It is not fixed yet. The fix belongs to the budget of the X node (design review, "Review of the current-fed IF stage", R28), and the row is marked as a miss in doc/crossings.md until the IF stage changes.
