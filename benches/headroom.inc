@@ -34,7 +34,7 @@ let i0_mirror_ua = @q.xdut.xcore.xfront.xrf.xq4.qnpn13g2[ic]*1e6
 echo "i0_ua = $&i0_ua"
 echo "i0_mirror_ua = $&i0_mirror_ua"
 
-set devices = ( replica1 replica2 q1 q2 q3 q4 qa qb qc qd follower_p follower_n q5 q6 q7 q8 )
+set devices = ( replica1 replica2 q1 q2 q3 q4 qa qb qc qd follower_p follower_n q5 q6 q7 q8 clamp_p1 clamp_p2 clamp_n1 clamp_n2 )
 
 * Run the rated input, -10 dBm, or the absolute maximum, 0 dBm, as the deck sets
 if absolute = 1
