@@ -86,14 +86,24 @@ module micromixer #(
   assign if_compressive = b3 < 0.0;
   assign if_limit = if_compressive ? $sqrt(1.0 / (-3.0 * b3)) : 0.0;
 
+  // Step the noise generator, a 32-bit xorshift
+  function automatic logic [31:0] shuffle(input logic [31:0] value);
+    value ^= value << 13;
+    value ^= value >> 17;
+    value ^= value << 5;
+    return value;
+  endfunction
+
   real v, held, noise, spare, radius, angle, i_rf;
   real lo_last, fraction, commutation, i_mix;
   real i_if, z1, z2, v_static, v_if, v_out;
   bit spare_ready;
-  integer seed;
+  logic [31:0] state;
 
   initial begin
-    seed = NOISE_SEED;
+    // Start from an odd multiple of an odd constant, so that the state is never zero and every seed
+    // below 2^31 starts the generator elsewhere
+    state = {NOISE_SEED[30:0], 1'b1} * 32'h9E3779B9;
     spare_ready = 0;
     noise = 0.0;
     lo_last = 0.0;
@@ -111,8 +121,10 @@ module micromixer #(
         noise = spare;
         spare_ready = 0;
       end else if (ADD_NOISE) begin
-        radius = $sqrt(-2.0 * $ln(($unsigned($random(seed)) + 0.5) / 4294967296.0));
-        angle = 2.0 * PI * ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+        state = shuffle(state);
+        radius = $sqrt(-2.0 * $ln((state + 0.5) / 4294967296.0));
+        state = shuffle(state);
+        angle = 2.0 * PI * (state + 0.5) / 4294967296.0;
         noise = radius * $cos(angle);
         spare = radius * $sin(angle);
         spare_ready = 1;

@@ -40,7 +40,8 @@ module micromixer_tb;
   localparam real PHASE_LIMIT = 5.0;
   localparam real IM3_CUBIC_LIMIT = -40.0;
 
-  real tone_1, tone_2, rf, lo, sweep_tone, sweep_rf;
+  real tone_1 = 0.0, tone_2 = 0.0, sweep_tone = 0.0;
+  real rf, lo, sweep_rf;
   logic gain, noise_gain, sweep_gain;
   real if_p, if_n, noise_if_p, noise_if_n, sweep_if_p, sweep_if_n;
 
@@ -73,14 +74,11 @@ module micromixer_tb;
     mixer_sum = 0.0;
     noisy_sum = 0.0;
     sweep_sum = 0.0;
-    tone_1 = 0.0;
-    tone_2 = 0.0;
-    sweep_tone = 0.0;
     rf = 0.0;
     sweep_rf = 0.0;
     lo = 0.0;
     #0.5;
-    for (longint step = 0; ; step++) begin
+    for (int step = 0; ; step++) begin
       // Check the outputs, reporting the first bad step only
       if (!output_bad && !(finite(if_p) && finite(if_n) && finite(noise_if_p) && finite(noise_if_n)
                            && finite(sweep_if_p) && finite(sweep_if_n))) begin
@@ -104,7 +102,9 @@ module micromixer_tb;
       end
 
       // Step the sources
-      t = $realtime * 1.0e-12;
+      // The time is taken from the step count, because Verilator rounds $realtime to whole
+      // picoseconds inside an expression.
+      t = (step + 0.5) * 1.0e-12;
       rf = tone_1 * $sin(2.0 * PI * F_TONE_1 * t) + tone_2 * $sin(2.0 * PI * F_TONE_2 * t);
       sweep_rf = sweep_tone * $sin(2.0 * PI * F_TONE_1 * t);
       lo = $sin(2.0 * PI * F_LO * t);
@@ -119,6 +119,10 @@ module micromixer_tb;
   function automatic void fail(input string message);
     failures++;
     $display("FAIL %s", message);
+  endfunction
+
+  function automatic real absolute(input real x);
+    return x < 0.0 ? -x : x;
   endfunction
 
   function automatic real db(input real x);
@@ -182,7 +186,7 @@ module micromixer_tb;
     cg = db(amplitude(0, first, 10) / tone_1);
     expected = expected_cg(gain);
     $display("%s = %.3f", name, cg);
-    if (!($abs(cg - expected) <= limit))
+    if (!(absolute(cg - expected) <= limit))
       fail($sformatf("%s is %.3f dB against %.3f dB expected, limit %.1f dB", name, cg, expected, limit));
   endtask
 
@@ -233,7 +237,7 @@ module micromixer_tb;
     relative = 2.0 * (-30.0 - iip3_high);
     if (relative > IM3_CUBIC_LIMIT)
       $display("IM3 at -30 dBm per tone is %.1f dBc, over %.0f dBc, so its slope is not held to 3", relative, IM3_CUBIC_LIMIT);
-    else if (!($abs(slope - 3.0) <= 0.1))
+    else if (!(absolute(slope - 3.0) <= 0.1))
       fail($sformatf("im3_slope_%s is %.3f, limit 3 +- 0.1", mode, slope));
   endtask
 
@@ -287,7 +291,7 @@ module micromixer_tb;
         first_degrees = degrees;
       end else begin
         step = db(size / last_size);
-        turn = $abs(degrees - first_degrees);
+        turn = absolute(degrees - first_degrees);
         if (turn > 180.0) turn = 360.0 - turn;
         if (step < step_min) step_min = step;
         if (turn > turn_max) turn_max = turn;
@@ -363,15 +367,17 @@ module micromixer_tb;
     source = BOLTZMANN * 290.0 * 50.0;
     nf = 10.0 * $log10(density / 10.0 ** (cg / 10.0) / (2.0 * source) + PI ** 2 / 8.0);
     $display("%s = %.3f", name, nf);
-    if (!($abs(nf - expected) <= 0.5))
+    if (!(absolute(nf - expected) <= 0.5))
       fail($sformatf("%s is %.3f dB against %.3f dB, limit 0.5 dB", name, nf, expected));
   endfunction
 
-  initial begin : run
-    string spectrum;
-    real cg_hg, cg_lg, cg_return, density_hg, density_lg;
+  // Results handed from the three processes to the report
+  real cg_hg, cg_lg, density_hg, density_lg;
+  bit tones_done = 0, noise_done = 0, sweep_done = 0;
+  string spectrum;
 
-    // Fill the transform tables
+  // Fill the transform tables before the first window closes
+  initial begin : tables
     for (int n = 0; n < WINDOW; n++) begin
       cosine[n] = $cos(2.0 * PI * n / WINDOW);
       sine[n] = $sin(2.0 * PI * n / WINDOW);
@@ -383,39 +389,48 @@ module micromixer_tb;
     for (int n = 0; n < FFT; n++) begin
       reversed[n] = 0;
       for (int bit_index = 0; bit_index < FFT_BITS; bit_index++)
-        if (n & (1 << bit_index)) reversed[n] |= 1 << (FFT_BITS - 1 - bit_index);
+        if ((n & (1 << bit_index)) != 0) reversed[n] |= 1 << (FFT_BITS - 1 - bit_index);
     end
     if (!$value$plusargs("spectrum=%s", spectrum)) spectrum = "";
     $display("micromixer model, corner %s", CORNER);
+  end
 
-    fork
-      begin
-        // Conversion gain in both modes, GAIN changed both ways
-        $display("single tone, high gain");
-        gain = 1;
-        single_tone("cg_hg_db", 0.1, cg_hg);
-        $display("single tone, GAIN from high to low");
-        gain = 0;
-        single_tone("cg_lg_db", 0.1, cg_lg);
-        $display("single tone, GAIN from low to high");
-        gain = 1;
-        single_tone("cg_hg_return_db", 0.2, cg_return);
+  // Conversion gain in both modes, GAIN changed both ways, then two tones
+  // The three processes below run side by side, each on its own instance, and Verilator's fork
+  // support failed to compile them as one fork-join.
+  initial begin : tones
+    real cg_return;
+    $display("single tone, high gain");
+    gain = 1;
+    single_tone("cg_hg_db", 0.1, cg_hg);
+    $display("single tone, GAIN from high to low");
+    gain = 0;
+    single_tone("cg_lg_db", 0.1, cg_lg);
+    $display("single tone, GAIN from low to high");
+    gain = 1;
+    single_tone("cg_hg_return_db", 0.2, cg_return);
 
-        intercept(0, spectrum);
-        intercept(1, "");
-      end
-      begin
-        // Noise in both modes, with no RF input
-        noise_density(1, density_hg);
-        noise_density(0, density_lg);
-      end
-      begin
-        // Compression sweep in both modes
-        sweep(1);
-        sweep(0);
-      end
-    join
+    intercept(0, spectrum);
+    intercept(1, "");
+    tones_done = 1;
+  end
 
+  // Noise in both modes, with no RF input
+  initial begin : noise
+    noise_density(1, density_hg);
+    noise_density(0, density_lg);
+    noise_done = 1;
+  end
+
+  // Compression sweep in both modes
+  initial begin : sweeps
+    sweep(1);
+    sweep(0);
+    sweep_done = 1;
+  end
+
+  initial begin : report
+    wait (tones_done && noise_done && sweep_done);
     $display("noise with no RF input, %0d bins in each mode", NOISE_WINDOWS * NOISE_BINS);
     check_noise_figure(1, density_hg, cg_hg);
     check_noise_figure(0, density_lg, cg_lg);
