@@ -2,7 +2,10 @@
 
 package require tcltest
 namespace import ::tcltest::*
-configure -testdir [file dirname [file normalize [info script]]] -tmpdir [file join [pwd] build tests] -verbose {pass error}
+
+# Arguments may name another folder of tests, as the checks after the sign-off do
+configure -testdir [file dirname [file normalize [info script]]] -tmpdir [file join [pwd] build tests] -verbose {pass error} \
+    {*}$argv
 file mkdir [file join [pwd] build tests]
 
 # Count failures across files, so that the run exits non-zero on any
