@@ -16,6 +16,13 @@ proc fail {message} {
     exit 1
 }
 
+# With "low_gain" only the low-gain parameters are derived and only the model's low-gain two tones run,
+# which is all that the model fault is judged on; without it the whole mixer runs for the comparison
+set scope [lindex $argv 0]
+if {$argc > 1 || $scope ni {"" low_gain}} {
+    fail "usage: tclsh scripts/model.tcl ?low_gain?"
+}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} {
         fail "$name is not set; run this through signoff"
@@ -26,6 +33,7 @@ set folder [file normalize $::env(SIGNOFF_DIR)]
 set corner $::env(SIGNOFF_CORNER)
 set benches [file join $root benches]
 set modes {hg 1 lg 0}
+set fitted [expr {$scope eq "low_gain" ? {lg 0} : $modes}]
 set backoffs {35 30}
 
 # Largest spread of the two modes' X levels at which they share the front-end runs, in mV
@@ -217,15 +225,18 @@ proc operating_point_done {directory} {
     set spread [expr {abs([result x_level_hg] - [result x_level_lg]) * 1e3}]
     if {$spread <= $::shared_front_mv} {
         progress [format "front end: X levels %.2f mV apart, so one set of front-end runs serves both modes" $spread]
-        front_submit hg {hg lg}
+        front_submit hg [dict keys $::fitted]
     } else {
-        front_submit hg hg
-        front_submit lg lg
+        foreach mode [dict keys $::fitted] {
+            front_submit $mode $mode
+        }
     }
-    foreach {mode level} $::modes {
+    foreach {mode level} $::fitted {
         stage_submit $mode $level
     }
-    mixer_submit
+    if {$::scope eq ""} {
+        mixer_submit
+    }
 }
 
 # Call a callback for each mode that shares one run
@@ -448,6 +459,47 @@ if {[catch {
     fail $message
 }
 jobs::wait
+
+# Low gain alone: the model's two tones in Icarus, with the low-gain parameters of this run set on the
+# testbench and the committed package compiled for the high-gain ones, which low gain never selects
+if {$scope eq "low_gain"} {
+    set overrides {}
+    foreach name {G1 G3 V_TURN K_LO R_T B3 I_TURN V_CLIP F_IF VCM_IF} {
+        switch $name {
+            G3 {set value [expr {[result G1_lg] * [result front_ratio_lg]}]}
+            VCM_IF {set value [result vcm_if_lg]}
+            default {set value [result ${name}_lg]}
+        }
+        if {[catch {rffit::number $value} value]} {
+            fail "${name}_LG: $value"
+        }
+        set value [format %.6e $value]
+        puts "[string tolower $name]_lg = $value"
+        lappend overrides -Pmicromixer_two_tone_tb.$name=$value
+    }
+    set compiled [file join $folder micromixer_two_tone_tb.vvp]
+    set tb_log [file join $folder micromixer_two_tone_tb.log]
+    set sources [lmap name {micromixer_params.sv micromixer.sv micromixer_two_tone_tb.sv} {file join $root model $name}]
+    progress "compiling the model's low-gain two-tone testbench"
+    if {[catch {exec iverilog -g2012 {*}$overrides -o $compiled {*}$sources 2>@1} message]} {
+        fail "iverilog failed: [lindex [split $message \n] 0]"
+    }
+    progress "running it, log in $tb_log"
+    if {[catch {exec vvp -n $compiled > $tb_log 2>@1} message]} {
+        fail "the model's two-tone testbench failed: [lindex [split $message \n] 0] (see $tb_log)"
+    }
+    set names {iip3_lg_m35_dbm iip3_lg_m30_dbm im3_slope_lg iip3_lg_dbm failures}
+    if {[catch {rffit::log_figures $tb_log $names} model]} {
+        fail "model testbench: $model"
+    }
+    if {[dict get $model failures] != 0} {
+        fail "the model's two-tone testbench reports [dict get $model failures] failures (see $tb_log)"
+    }
+    foreach name [lrange $names 0 end-1] {
+        puts [format "%s = %.4f" $name [dict get $model $name]]
+    }
+    exit 0
+}
 
 # Gather the parameters
 set values {}
