@@ -13,16 +13,19 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim signoff crossings mismatch datasheet test unit model clean
+.PHONY: all netlist layout sim signoff crossings mismatch datasheet test unit model params clean
 
 all: netlist layout
 
 # Netlist the leaf cells from their schematics, and gather the whole IP for the mixer symbol
 netlist: $(NETLISTS) build/netlist/micromixer.spice
 
+# xschem resolves a relative path against PWD, and the kit's xschemrc stops at a missing PWD before the
+# project's settings are read, so a caller without PWD (env -i) got no .subckt lines. xschem is given
+# absolute paths and a PWD of its own.
 build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile design/xschemrc -o $(@D) -N $(@F) $<
+	PWD=$(CURDIR) xschem -n -s -q -x --rcfile $(CURDIR)/design/xschemrc -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; rm -f $@; exit 1; }
 
@@ -41,8 +44,8 @@ build/layout/%.gds: layout/%.tcl layout/pcells.py
 		-rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/$< < /dev/null
 	@test -s $@ || { echo "$@: Magic wrote no GDS"; exit 1; }
 
-# Run one bench at one corner while designing
-sim: netlist
+# Run one bench at one corner while designing, with the drawn cells that the configuration names
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the whole sign-off of every configuration, then show every figure of the mixer by corner
@@ -85,14 +88,45 @@ datasheet: netlist layout
 unit:
 	tclsh tests/all.tcl
 
-# Run the model's testbench on the committed typical parameters
-model:
-	@mkdir -p build/model
-	iverilog -g2012 -o build/model/micromixer_tb.vvp model/micromixer_params.sv model/micromixer.sv model/micromixer_tb.sv
-	vvp -n build/model/micromixer_tb.vvp | tee build/model/micromixer_tb.log
-	@grep -qx 'failures = 0' build/model/micromixer_tb.log || { echo "model: the testbench failed"; exit 1; }
+# Run the model's testbenches on the committed typical parameters, in Icarus and in Verilator
+# The generated package has no timescale, so Verilator is given the model's. Verilator 5.046
+# unrolls the testbench's FFT into 85 MB of C++ unless its loops are kept rolled.
+MODEL := model/micromixer_params.sv model/micromixer.sv
+MODEL_BENCHES := micromixer_tb micromixer_two_tone_tb micromixer_seed_tb
+VERILATOR_FLAGS := --binary --timing --timescale 1ps/1fs --unroll-count 1 --build-jobs 4
 
-test: netlist layout unit model signoff
+MODEL_LOGS := $(MODEL_BENCHES:%=build/model/%.icarus.log) $(MODEL_BENCHES:%=build/model/%.verilator.log)
+
+# The low-gain two-tone testbench, which the model fault's bench runs, must agree with the full one.
+model:
+	@$(MAKE) --no-print-directory -j 4 --output-sync=target $(MODEL_LOGS)
+	@for simulator in icarus verilator; do \
+		full=$$(grep '^iip3_lg_dbm = ' build/model/micromixer_tb.$$simulator.log); \
+		alone=$$(grep '^iip3_lg_dbm = ' build/model/micromixer_two_tone_tb.$$simulator.log); \
+		echo "model: $$simulator, micromixer_tb $$full, micromixer_two_tone_tb $$alone"; \
+		[ -n "$$full" ] && [ "$$full" = "$$alone" ] || { echo "model: the two testbenches disagree"; exit 1; }; \
+	done
+
+build/model/%.icarus.log: model/%.sv $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/model/$*.vvp $(MODEL) $<
+	vvp -n build/model/$*.vvp | tee $@.part
+	@grep -qx 'failures = 0' $@.part || { echo "model: $* failed in Icarus"; exit 1; }
+	@mv $@.part $@
+
+build/model/%.verilator.log: model/%.sv $(MODEL)
+	@mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --Mdir build/model/$*.verilator --top-module $* -o $* $(MODEL) $< \
+		> build/model/$*.build.log 2>&1 || { cat build/model/$*.build.log; echo "model: $* does not build in Verilator"; exit 1; }
+	build/model/$*.verilator/$* | tee $@.part
+	@grep -qx 'failures = 0' $@.part || { echo "model: $* failed in Verilator"; exit 1; }
+	@mv $@.part $@
+
+# Compare the committed typical parameters with those that the sign-off's model bench wrote
+params:
+	tclsh tests/all.tcl -testdir $(CURDIR)/tests/signoff
+
+test: netlist layout unit model signoff params
 
 clean:
 	rm -rf build

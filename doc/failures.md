@@ -138,3 +138,17 @@ With the current sources at X, the model bench stopped at typ in CI (commit eba9
 With the quarter-area sources the low-gain playback failed at every corner instead (`signoff sim ... model`, commit ba5b5a5): one sideband's residual lay 67 to 73 deg off the cube's phase and lifted its product, while the other lay within 45 deg and lowered its own, so the two gave B3 opposite signs. The mean of the two magnitude matches changed sign between -35 and -30 dBm at fast_hot. Such a level now takes the larger product's magnitude match for both products, as the transistors' low-gain IIP3 is taken from the larger product.
 
 At slow_cold the same run stopped on the IF stage's pure-tone comparison (the low-gain IM3 on pure tones lay 79 deg off the linear path's phase). That figure gated nothing and fed no parameter, so the pure-tone runs have left the model bench, which also shortens CI.
+
+## Model testbench under Verilator
+
+The first Verilator build of model/micromixer_tb.sv (Verilator 5.032, `verilator --binary --timing`, scratch runs on the committed package) ran to its end with 43 failures and no IF tone at all. Each cause was then shown in a testbench of its own:
+
+- The sources loop set the tone amplitudes to zero at time 0, while the tone process set them at the same time. Icarus ran the loop first, Verilator the other way. The amplitudes now start at zero where they are declared.
+- `$realtime * 1.0e-12` gave whole picoseconds inside the expression, so each source sat near a zero crossing of its own. The loop now takes the time from its step count.
+- Verilator 5.046 did not compile the fork of the three measuring processes (its C++ named an undeclared `__Vfork_1__sync`), and it unrolled the FFT into 86 MB of C++ that took 4.6 min to build. The processes are now initial blocks of their own that the report waits for, and `make model` passes `--unroll-count 1`, which builds in about 10 s.
+
+With these fixed, both simulators gave the same conversion gain, IIP3 and sweep to the last printed digit, but Verilator gave noise figures of 3.07 and 5.25 dB against 9.25 and 13.33 dB in Icarus. Verilator ignores the seed argument of `$random`. In model/micromixer_seed_tb.sv seeds 1 and 2 then gave the same output at 14578 of 20000 steps. The model now draws its noise from a 32-bit xorshift of its own started from NOISE_SEED, and both simulators give 9.332 and 13.106 dB (`make model`). No row uses the model's noise.
+
+## Netlists without .subckt when make runs with no PWD
+
+`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk make sim BENCH=s11` on a fresh copy stopped at `build/netlist/bias.spice: no .subckt bias`, with the Makefile's relative paths and again with every path absolute. The kit's xschemrc sets its netlist folder from `$env(PWD)`, which fails when PWD is unset, and the project's xschemrc sources it before `set top_is_subckt 1`, so that setting is never read. The Makefile now starts xschem with `PWD=$(CURDIR)` as well as absolute paths, and the same command netlists every cell.
