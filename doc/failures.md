@@ -145,7 +145,7 @@ The first Verilator build of model/micromixer_tb.sv (Verilator 5.032, `verilator
 
 - The sources loop set the tone amplitudes to zero at time 0, while the tone process set them at the same time. Icarus ran the loop first, Verilator the other way. The amplitudes now start at zero where they are declared.
 - `$realtime * 1.0e-12` gave whole picoseconds inside the expression, so each source sat near a zero crossing of its own. The loop now takes the time from its step count.
-- Verilator 5.046 did not compile the fork of the three measuring processes (its C++ named an undeclared `__Vfork_1__sync`), and it unrolled the FFT into 86 MB of C++ that took 4.6 min to build. The processes are now initial blocks of their own that the report waits for, and `make model` passes `--unroll-count 1`, which builds in about 10 s.
+- Verilator 5.046 did not compile the fork of the three measuring processes (its C++ named an undeclared `__Vfork_1__sync`), and it unrolled the FFT into 86 MB of C++ that took 2.1 min to build on four jobs. The processes are now initial blocks of their own that the report waits for, and `make model` passes `--unroll-count 1`, which builds in about 10 s.
 
 With these fixed, both simulators gave the same conversion gain, IIP3 and sweep to the last printed digit, but Verilator gave noise figures of 3.07 and 5.25 dB against 9.25 and 13.33 dB in Icarus. Verilator ignores the seed argument of `$random`. In model/micromixer_seed_tb.sv seeds 1 and 2 then gave the same output at 14578 of 20000 steps. The model now draws its noise from a 32-bit xorshift of its own started from NOISE_SEED, and both simulators give 9.332 and 13.106 dB (`make model`). No row uses the model's noise.
 
