@@ -142,3 +142,17 @@ At slow_cold the same run stopped on the IF stage's pure-tone comparison (the lo
 ## IF loop gain under 5 at the crossing ss_res_bcs_hot
 
 The crossings row loop_gain_hg gave 4.68 at ss_res_bcs_hot (`signoff sim crossings/crossings.toml loop --corner ss_res_bcs_hot --samples 0` on commit 5d7be93 with the loop-gain rows added to the crossings, rf_stage and quad extracted), against at least 5, while loop_gain_lg gave 5.50. The loop gain is about the drop across the feedback over Vt, so it is least with bcs resistors and slow HBTs at 85 C, a pairing that none of the three sign-off corners makes. It is not fixed yet. The fix belongs to the budget of the X node (design review, "Review of the current-fed IF stage", R28), and the row is marked as a miss in doc/crossings.md until the IF stage changes.
+
+## Model testbench under Verilator
+
+The first Verilator build of model/micromixer_tb.sv (Verilator 5.032, `verilator --binary --timing`, scratch runs on the committed package) ran to its end with 43 failures and no IF tone at all. Each cause was then shown in a testbench of its own:
+
+- The sources loop set the tone amplitudes to zero at time 0, while the tone process set them at the same time. Icarus ran the loop first, Verilator the other way. The amplitudes now start at zero where they are declared.
+- `$realtime * 1.0e-12` gave whole picoseconds inside the expression, so each source sat near a zero crossing of its own. The loop now takes the time from its step count.
+- Verilator 5.046 did not compile the fork of the three measuring processes (its C++ named an undeclared `__Vfork_1__sync`), and it unrolled the FFT into 86 MB of C++ that took 2.1 min to build on four jobs. The processes are now initial blocks of their own that the report waits for, and `make model` passes `--unroll-count 1`, which builds in about 10 s.
+
+With these fixed, both simulators gave the same conversion gain, IIP3 and sweep to the last printed digit, but Verilator gave noise figures of 3.07 and 5.25 dB against 9.25 and 13.33 dB in Icarus. Verilator ignores the seed argument of `$random`. In model/micromixer_seed_tb.sv seeds 1 and 2 then gave the same output at 14578 of 20000 steps. The model now draws its noise from a 32-bit xorshift of its own started from NOISE_SEED, and both simulators give 9.332 and 13.106 dB (`make model`). No row uses the model's noise.
+
+## Netlists without .subckt when make runs with no PWD
+
+`env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk make sim BENCH=s11` on a fresh copy stopped at `build/netlist/bias.spice: no .subckt bias`, with the Makefile's relative paths and again with every path absolute. The kit's xschemrc sets its netlist folder from `$env(PWD)`, which fails when PWD is unset, and the project's xschemrc sources it before `set top_is_subckt 1`, so that setting is never read. The Makefile now starts xschem with `PWD=$(CURDIR)` as well as absolute paths, and the same command netlists every cell.
