@@ -72,7 +72,7 @@ crossings: netlist layout
 	-signoff run crossings/crossings.toml --only spec
 	tclsh scripts/crossings.tcl crossings/crossings.toml build/signoff/crossings doc/crossings.md "make crossings"
 
-# Run the conversion bench over 300 mismatch samples at typ, outside CI, and write their yield
+# Run the conversion bench over 300 mismatch samples at typ and 100 at fast_hot, outside CI, and write their table
 # A sample outside a limit still gets its table, so signoff's verdict does not stop make here.
 mismatch: netlist layout
 	-signoff run mismatch/mismatch.toml --only spec

@@ -86,9 +86,9 @@ IFP rises when the quad draws more current from XP. Power is 21.6 mW at typ and 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, default python3), Icarus Verilog, Tcl 8.6 with tcltest, GNU make and patch, and the `signoff` command, which the project needs for its sign-off. `.ci/run` installs the Debian packages that are missing, and the klayout module from PyPI where no Python has it. `make datasheet` also needs gnuplot, which it installs from Debian's gnuplot-nox package where it is missing.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, default python3), Icarus Verilog, Verilator, Tcl 8.6 with tcltest, GNU make and patch, and the `signoff` command, which the project needs for its sign-off. `.ci/run` installs the Debian packages that are missing, and the klayout module from PyPI where no Python has it. `make datasheet` also needs gnuplot, which it installs from Debian's gnuplot-nox package where it is missing.
 
-Run the main job, the conversion bench at the typical corner, which prints the conversion gain of both modes, the IF flatness and the power:
+Run the main job, the conversion bench at the typical corner, which prints the conversion gain of both modes, the IF flatness, the gain at IF 1.0 and 1.5 GHz and the power. It draws the layouts that the configuration simulates first:
 
     make sim
 
@@ -96,11 +96,11 @@ Run the project's tests and the whole sign-off:
 
     make test
 
-`make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner, and `make sim BENCH=model` runs the model bench, which takes the real-number model's parameters from block runs at the corner, runs the model in Icarus and compares it with the whole mixer on transistors. `make model` runs the model's self-checking testbench on the committed typical parameters. `make layout` draws rf_stage and quad into build/layout/ (Magic in batch, with the kit's KLayout PCells for the devices). `make test` draws the layouts, runs the tcltest cases in tests/ and then `signoff run` on every configuration in signoff/ (micromixer, quad, rf_stage), and fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner, and `make sim BENCH=model` runs the model bench, which takes the real-number model's parameters from block runs at the corner, runs the model in Icarus and compares it with the whole mixer on transistors. `make model` runs the model's self-checking testbenches on the committed typical parameters, in Icarus and in Verilator. `make layout` draws rf_stage and quad into build/layout/ (Magic in batch, with the kit's KLayout PCells for the devices). `make test` draws the layouts, runs the tcltest cases in tests/, the model's testbenches, then `signoff run` on every configuration in signoff/ (micromixer, quad, rf_stage), and last `make params`, which fails when the committed model/micromixer_params.sv differs from the typical parameters that the sign-off's model bench derived by more than 1 % in any parameter or 0.05 dB in a noise figure. `make test` fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 `make datasheet` copies the model's typical parameters from the last sign-off run into model/micromixer_params.sv, runs the datasheet's benches at typ (datasheet/datasheet.toml) and the model's testbench, and draws the plots in doc/datasheet/. It takes about 3 minutes and needs a `make signoff` before it. doc/datasheet.md is the user guide.
 
-`make mismatch` runs the conversion bench over 300 fixed-seed mismatch samples at typ (mismatch/mismatch.toml, outside CI) and rewrites doc/mismatch.md with the mean, sigma, worst and yield of the high-gain conversion gain, the IF offset and the LO leakage. It takes about 30 minutes on 8 cores.
+`make mismatch` runs the conversion bench over 300 fixed-seed mismatch samples at typ and 100 at fast_hot (mismatch/mismatch.toml, outside CI) and rewrites doc/mismatch.md with the mean, sigma, each limit's distance from the mean in sigma and the worst sample of the high-gain conversion gain, the IF offset and the LO leakage.
 
 `make crossings` runs the shortest bench of each block at the eight crossings of crossings/crossings.toml and rewrites doc/crossings.md. It takes about 5 minutes on 8 cores, and CI never runs it.
 
@@ -109,11 +109,11 @@ Run the project's tests and the whole sign-off:
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and symbols, mixer.spice, the hand-written top level with the wire loads between the cells, and mixer.sym, the top level's symbol |
-| model/ | the real-number SystemVerilog model, its self-checking testbench and the typical parameter package (generated by the model bench) |
+| model/ | the real-number SystemVerilog model, its self-checking testbenches (the whole model, the low-gain two tones alone, and the noise seed) and the typical parameter package (generated by the model bench) |
 | layout/ | Magic Tcl scripts of rf_stage and quad, and pcells.py, which writes the kit's PCells to a device GDS |
 | benches/ | ngspice decks: conversion, noise, s11, headroom and overload (-10 and 0 dBm), recovery, powerup (IREF late) and powerup_step (IREF stepped), two_tone, compression_hg, compression_lg, switching, and benches/model/, the block decks of the model bench |
-| scripts/ | Tcl: the loop bench (Tian's method on the real netlist), the model bench and its fits (model.tcl, rffit.tcl), the settling after the IREF step (settle.tcl), the crossings table and the datasheet's plots |
-| tests/ | tcltest cases, tests/cases/ (own inputs), tests/faults/ (planted faults) |
+| scripts/ | Tcl: the loop bench (Tian's method on the real netlist), the model bench and its fits (model.tcl, rffit.tcl), the package comparison (params.tcl), the settling after the IREF step (settle.tcl), the crossings and mismatch tables and the datasheet's plots |
+| tests/ | tcltest cases, tests/cases/ (own inputs), tests/faults/ (planted faults), tests/signoff/ (the package case, run after the sign-off) |
 | signoff/ | the configurations (micromixer, quad, rf_stage), the copied limits file and the pending list |
 | crossings/ | the crossings configuration, outside signoff/ so that CI never runs it |
 | datasheet/ | the datasheet's benches and their configuration, also outside signoff/ |
