@@ -33,24 +33,26 @@ C {lab_pin.sym} 780 30 0 0 {name=l14 sig_type=std_logic lab=YP}
 T {156 ohm, 0.25 V at 1.6 mA; keep
 under 0.55 V at the whole tail
 for Q7 Vce in overload} 810 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RFHP w=1u l=1.64u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RFHP w=1u l=1.71u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 0 410 0 0 {name=l15 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 0 470 0 0 {name=l16 sig_type=std_logic lab=FHP}
-T {455 ohm, RF = 600 ohm with MLH: 16 dB of
+T {475 ohm, RF = 600 ohm with MLH: 16 dB of
 high gain, and the loop holds 0.66 mA of
 IF current, so that X and the quad tails
 stay up at -10 dBm (Q1 Vce 0.34 V, not
 0.28 V at 900 ohm, slow_cold at -20 C)} 30 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MLHP w=400u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 440 0 0 {name=MLHP w=100u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 470 0 0 {name=l17 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 240 440 0 0 {name=l18 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 240 440 0 0 {name=l18 sig_type=std_logic lab=VGH}
 C {lab_pin.sym} 280 410 0 0 {name=l19 sig_type=std_logic lab=FHP}
 C {lab_pin.sym} 280 440 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {high-gain current limit, 0.6 mA
-(15 x MREP), 145 ohm on. Past it an
-overload moves X and not Y, so the
-output compresses in place of
-folding back} 290 480 0 0 0.2 0.2 {}
+T {high-gain current limit, 125 ohm on.
+Its gate sits 0.6 V under VG, so it
+limits at about 2 mA at slow_cold, over
+the 0.5 mA of a -10 dBm tone, and still
+stops the fold-back at 0 dBm. A 400 um
+device on VG limited at 0.4 mA at
+slow_cold and put 0.78 pF on X} 290 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CFHP w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 410 0 0 {name=l21 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 520 470 0 0 {name=l22 sig_type=std_logic lab=XP}
@@ -136,12 +138,12 @@ C {lab_pin.sym} 2540 0 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 2780 0 0 0 {name=RL2N w=8u l=4.55u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 2780 -30 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 30 0 0 {name=l66 sig_type=std_logic lab=YN}
-C {sg13g2_pr/rppd.sym} 2000 440 0 0 {name=RFHN w=1u l=1.64u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 440 0 0 {name=RFHN w=1u l=1.71u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 2000 410 0 0 {name=l67 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 2000 470 0 0 {name=l68 sig_type=std_logic lab=FHN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 440 0 0 {name=MLHN w=400u l=0.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 440 0 0 {name=MLHN w=100u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 470 0 0 {name=l69 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2240 440 0 0 {name=l70 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2240 440 0 0 {name=l70 sig_type=std_logic lab=VGH}
 C {lab_pin.sym} 2280 410 0 0 {name=l71 sig_type=std_logic lab=FHN}
 C {lab_pin.sym} 2280 440 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2520 440 0 0 {name=CFHN w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
@@ -188,44 +190,44 @@ C {lab_pin.sym} 3040 1350 0 0 {name=l102 sig_type=std_logic lab=YC}
 C {sg13g2_pr/cap_cmim.sym} 3300 1320 0 0 {name=CCYN w=5.8u l=5.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3300 1290 0 0 {name=l103 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 3300 1350 0 0 {name=l104 sig_type=std_logic lab=YC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MCX w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MCX w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l105 sig_type=std_logic lab=MA}
 C {lab_pin.sym} -20 1800 0 0 {name=l106 sig_type=std_logic lab=XC}
 C {lab_pin.sym} 20 1830 0 0 {name=l107 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 20 1800 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {common-mode pair, X against Y at
-20 uA each, weak inversion for gm.
+40 uA each, weak inversion for gm.
 With Y as the reference the limiters
 carry no DC: a DC current gives
 MLL a transconductance in low gain} 30 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1800 0 0 {name=MCY w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1800 0 0 {name=MCY w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1770 0 0 {name=l109 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 240 1800 0 0 {name=l110 sig_type=std_logic lab=YC}
 C {lab_pin.sym} 280 1830 0 0 {name=l111 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 280 1800 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MCT w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1800 0 0 {name=MCT w=8u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1770 0 0 {name=l113 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 500 1800 0 0 {name=l114 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 540 1830 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1800 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {40 uA tail} 550 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1800 0 0 {name=MMA w=40u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {80 uA tail} 550 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1800 0 0 {name=MMA w=80u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1830 0 0 {name=l117 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 760 1800 0 0 {name=l118 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 800 1770 0 0 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 1800 0 0 {name=l120 sig_type=std_logic lab=VDD}
 T {mirror load, Vsg 0.8 V, so that
 MCX keeps 0.4 V of Vds} 810 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=MMB w=40u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=MMB w=80u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l121 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1020 1800 0 0 {name=l122 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 1060 1770 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 1800 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {PG is the high-impedance output:
-the 6 pF of the MLP and MLN gates
-makes the dominant pole, and PG swings
-far enough to hold X under the
-class-AB rise of the quad current} 1070 1840 0 0 0.2 0.2 {}
+the MLP and MLN gates make the
+dominant pole, and PG swings far
+enough to hold X under the class-AB
+rise of the quad current} 1070 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1800 0 0 {name=MTAIL w=320u l=1u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1770 0 0 {name=l125 sig_type=std_logic lab=EMITTER}
 C {lab_pin.sym} 1280 1800 0 0 {name=l126 sig_type=std_logic lab=NB}
@@ -248,11 +250,11 @@ C {lab_pin.sym} 1840 1830 0 0 {name=l131 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1800 1800 0 0 {name=l132 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1840 1770 0 0 {name=l133 sig_type=std_logic lab=SREP}
 C {lab_pin.sym} 1840 1800 0 0 {name=l134 sig_type=std_logic lab=VDD}
-T {limit replica: with their source at
-SREP, MLH and MLL saturate at 15
-and 23 times its 40 uA} 1850 1840 0 0 0.2 0.2 {}
+T {limit replica: with its source at
+SREP, MLL saturates at 23 times
+its 40 uA} 1850 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1800 0 0 {name=MSINK w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1770 0 0 {name=l135 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2100 1770 0 0 {name=l135 sig_type=std_logic lab=VGH}
 C {lab_pin.sym} 2060 1800 0 0 {name=l136 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2100 1830 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2100 1800 0 0 {name=l138 sig_type=std_logic lab=VSS}
@@ -330,3 +332,26 @@ C {lab_pin.sym} 3580 410 0 0 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3540 440 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 470 0 0 {name=l171 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 3580 440 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 2600 1800 0 0 {name=RVG w=0.5u l=27.6u b=0 m=1 model=rppd body=VSS spiceprefix=X}
+C {lab_pin.sym} 2600 1770 0 0 {name=l173 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 2600 1830 0 0 {name=l174 sig_type=std_logic lab=VGH}
+T {15 kohm at the replica's 40 uA
+puts VGH 0.6 V under VG for MLH} 2630 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 1800 0 0 {name=CVGH w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2860 1770 0 0 {name=l175 sig_type=std_logic lab=VGH}
+C {lab_pin.sym} 2860 1830 0 0 {name=l176 sig_type=std_logic lab=VDD}
+T {0.6 pF holds VGH to VDD} 2890 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1320 0 0 {name=CCMP w=16.3u l=16.3u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1560 1290 0 0 {name=l177 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1560 1350 0 0 {name=l178 sig_type=std_logic lab=PG}
+T {0.4 pF from X to PG: a tone's onset
+steps the class-AB current of the quad
+within a nanosecond, long before the
+common-mode loop answers. The pair of
+capacitors moves PG with the mean of X
+at once, so MLP and MLN take the step
+and the mean of X dips 40 mV, not 160 mV.
+The difference of X cancels at PG} 1590 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3560 1320 0 0 {name=CCMN w=16.3u l=16.3u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3560 1290 0 0 {name=l179 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3560 1350 0 0 {name=l180 sig_type=std_logic lab=PG}

@@ -138,3 +138,9 @@ With the current sources at X, the model bench stopped at typ in CI (commit eba9
 With the quarter-area sources the low-gain playback failed at every corner instead (`signoff sim ... model`, commit ba5b5a5): one sideband's residual lay 67 to 73 deg off the cube's phase and lifted its product, while the other lay within 45 deg and lowered its own, so the two gave B3 opposite signs. The mean of the two magnitude matches changed sign between -35 and -30 dBm at fast_hot. Such a level now takes the larger product's magnitude match for both products, as the transistors' low-gain IIP3 is taken from the larger product.
 
 At slow_cold the same run stopped on the IF stage's pure-tone comparison (the low-gain IM3 on pure tones lay 79 deg off the linear path's phase). That figure gated nothing and fed no parameter, so the pure-tone runs have left the model bench, which also shortens CI.
+
+## Quad Vbc at a tone's onset and after the GAIN edge
+
+Once the headroom bench took its figures over the whole record from the tone's onset, the quad's largest Vbc was 0.709 V at slow_cold and -20 C in the first nanosecond and 0.638 V after the GAIN edge back to high gain, against 0.476 V in settled high gain (`signoff sim signoff/micromixer.toml headroom --corner slow_cold --samples 0`, commit 7e9ba0d). A scratch copy of the deck that logged X, Y, PG and the device currents showed XN falling 0.40 V within 1.3 ns of the onset while XP rose 0.03 V, so the mean of X fell 0.17 V under Y. Two causes add up there. The high-gain limit MLHN has its source at FHN, an RFH drop under YN, so at slow_cold it held 0.38 mA in place of 0.6 mA, and the rest of the falling side's IF current landed on the high-impedance X. The onset also steps the class-AB current of the quad by about 0.13 mA a side within a nanosecond, far sooner than the common-mode loop answers. Speed alone did not help: the common-mode amplifier at 4 and 16 times its current gave 0.698 and 0.706 V.
+
+Scratch copies of the if_tia netlist, each run at slow_cold and -20 C, gave these figures. MLH at three times its width gave 0.451 V, but its channel took 1.7 dB off the high gain and put 1.6 pF more on X. The limiter moved to the Y side of RFH gave 0.567 V, because the swing became symmetric but no smaller. MLH at 100 um on a gate 0.6 V under VG, with RFH at 475 ohm so that RF stays 600 ohm, gave 0.566 V, and the rest was the class-AB step. Capacitors of 200, 300 and 400 fF from each X to PG, which move the sources with the mean of X at once, then gave 0.509, 0.499 and 0.493 V, and the common-mode amplifier at twice its current 0.485 V. That is the present circuit, for which `signoff sim` at typ, slow_cold and fast_hot gives these figures. The headroom bench gives 0.466 to 0.485 V over the three corners at -20 and 85 C, the mean of X dips 42 mV under Y at the onset in place of 164 mV, and Q1's least Vce stays at 0.343 V. The recovery bench gives 7 to 16 ns in high gain and 20.5 to 31 ns in low gain, the power-up bench 1.48 V at worst, and the noise figure is unchanged (9.89 to 10.81 dB).
