@@ -4,24 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MLP w=500u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MLP w=1000u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {X current source, 0.6 mA at 0.25 V of Vsd.
-Its r_o is most of RX. L = 0.5 um keeps the
-gate area, and so the load on PG, a quarter
-of L = 1 um, so the common-mode loop follows
-a large tone's class-AB rise. PG sets it} 30 40 0 0 0.2 0.2 {}
+Its r_o is most of RX. At 1000 um it stays
+saturated at 0.22 V, hot with bcs resistors,
+and T is 5.1 at the crossing ss_res_bcs_hot,
+4.6 at 500 um. L = 0.5 um keeps the gate
+area, the load on PG, half of L = 1 um. PG
+sets it} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q5A model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=EMITTER}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {Q5A and Q5B, two Nx=10 per side:
-half the re and rb of one, which
-would take T about 8% lower} 290 40 0 0 0.2 0.2 {}
+T {Q5A to Q5C, three Nx=10 per side:
+their re and rb cost T about 10%.
+The third raised T by 4% at the
+crossing ss_res_bcs_hot} 290 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=XP}
@@ -53,11 +56,15 @@ the 0.5 mA of a -10 dBm tone, and still
 stops the fold-back at 0 dBm. A 400 um
 device on VG limited at 0.4 mA at
 slow_cold and put 0.78 pF on X} 290 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CFHP w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CDYP w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 410 0 0 {name=l21 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 520 470 0 0 {name=l22 sig_type=std_logic lab=XP}
-T {about 54 fF: flat IF to 500 MHz.
-The 1 pF at X shunts the LO} 550 480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 470 0 0 {name=l22 sig_type=std_logic lab=VDD}
+T {1 pF from Y to VDD sets the Y pole
+for a flat pair with the X pole: 500
+MHz within -0.22 to +0.27 dB of 50 MHz
+over the corners, 1.5 GHz 7.6 dB down
+at typ. No capacitor across RF: its zero
+cancelled the Y pole and left one pole} 550 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 440 0 0 {name=CYP model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 780 410 0 0 {name=l23 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 780 470 0 0 {name=l24 sig_type=std_logic lab=VSS}
@@ -111,7 +118,8 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l47 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1300 30 0 0 {name=l48 sig_type=std_logic lab=XC}
 T {50 fF across RCX: without it the
 pole of RCX and the MCX gate falls
-near 20 MHz and pm_cm to 35 deg} 1330 40 0 0 0.2 0.2 {}
+near 10 MHz, and the mean of X
+settles slower after a tone's onset} 1330 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1320 0 0 {name=RCYP w=0.5u l=195u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 1040 1290 0 0 {name=l49 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1040 1350 0 0 {name=l50 sig_type=std_logic lab=YC}
@@ -120,7 +128,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1320 0 0 {name=CCYP w=5.8u l=5.8u m=1 model=cap_
 C {lab_pin.sym} 1300 1290 0 0 {name=l51 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 1300 1350 0 0 {name=l52 sig_type=std_logic lab=YC}
 T {as CCX} 1330 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MLN w=500u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MLN w=1000u l=0.5u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l53 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1980 0 0 0 {name=l54 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2020 -30 0 0 {name=l55 sig_type=std_logic lab=VDD}
@@ -146,9 +154,9 @@ C {lab_pin.sym} 2280 470 0 0 {name=l69 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 2240 440 0 0 {name=l70 sig_type=std_logic lab=VGH}
 C {lab_pin.sym} 2280 410 0 0 {name=l71 sig_type=std_logic lab=FHN}
 C {lab_pin.sym} 2280 440 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2520 440 0 0 {name=CFHN w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 440 0 0 {name=CDYN w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2520 410 0 0 {name=l73 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 2520 470 0 0 {name=l74 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 2520 470 0 0 {name=l74 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 2780 440 0 0 {name=CYN model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 2780 410 0 0 {name=l75 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 2780 470 0 0 {name=l76 sig_type=std_logic lab=VSS}
@@ -293,21 +301,27 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=GAIN}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=NB}
 C {opin.sym} -300 240 0 0 {name=p7 lab=IFP}
 C {opin.sym} -300 280 0 0 {name=p8 lab=IFN}
-T {Loop gain of the differential half-circuit at low frequency} 0 2800 0 0 0.25 0.25 {}
-T {T = gm5 RY D, with D = RX / (RY + RF + RX)} 0 2830 0 0 0.2 0.2 {}
-T {gm5 = gm / (1 + gm re) of Q5A and Q5B together, re and rb included; gm5 RY is the RL2 drop over Vt, less re and rb} 0 2860 0 0 0.2 0.2 {}
-T {RY = RL2 || r_in(Q7) || r_o(Q5A, Q5B)} 0 2890 0 0 0.2 0.2 {}
-T {RX = r_o(MLP) || r_pi(Q5A, Q5B) || RCXP || r_o(quad), the differential impedance of X alone} 0 2920 0 0 0.2 0.2 {}
+T {Loop gain of the differential half-circuit} 0 2800 0 0 0.25 0.25 {}
+T {T(s) = T0 / ((1 + s/wX) (1 + s/wY)), with T0 = gm5 RY D and D = RX / (RY + RF + RX)} 0 2830 0 0 0.2 0.2 {}
+T {gm5 = gm / (1 + gm re) of Q5A to Q5C together, re and rb included; gm5 RY is the RL2 drop over Vt, less re and rb} 0 2860 0 0 0.2 0.2 {}
+T {RY = RL2 || r_in(Q7) || r_o(Q5A to Q5C)} 0 2890 0 0 0.2 0.2 {}
+T {RX = r_o(MLP) || r_pi(Q5A to Q5C) || RCXP || r_o(quad), the differential impedance of X alone} 0 2920 0 0 0.2 0.2 {}
 T {RF = RFH + r_on(MLH) in high gain, (RFH + r_on(MLH)) || (r_on(MSW) + r_on(MLL) + RFL) in low gain} 0 2950 0 0 0.2 0.2 {}
-T {The loop bench prints T at 1 MHz and D, which it takes from the z-parameters between Y and X with the pair current cancelled.} 0 2980 0 0 0.2 0.2 {}
-T {Common-mode loop, half-circuit, broken at PG} 0 3040 0 0 0.25 0.25 {}
-T {T_cm = gm(MCY) (r_o(MMB) || r_o(MCY)) gm(MLP) R_cm, with R_cm = r_o(MLP) RF / (r_o(MLP) + RF + RL2)} 0 3070 0 0 0.2 0.2 {}
-T {R_cm is the X-to-Y difference per unit of common-mode current at X. PG (the gates of MLP and MLN) is the dominant pole.} 0 3100 0 0 0.2 0.2 {}
-T {CCX and CCY keep the sense nodes XC and YC fast, so the second pole is X itself, (RF + RL2) against its 1 pF.} 0 3130 0 0 0.2 0.2 {}
-T {Transimpedance sizing} 0 3190 0 0 0.25 0.25 {}
-T {Z_T = A (gm5 - 1/RF) / (1/(RX RY) + (1/RX + 1/RY + gm5) / RF) per side, and A = 0.95 the follower gain into 500 ohm.} 0 3220 0 0 0.2 0.2 {}
-T {With RX much larger than RF, Z_T = A RF (gm5 RY - RY/RF) / (1 + gm5 RY). The -RY/RF term is the current fed forward through RF into RL2.} 0 3250 0 0 0.2 0.2 {}
-T {IFP rises when more current is drawn from XP.} 0 3280 0 0 0.2 0.2 {}
+T {wX = 1 / ((RX || (RF + RY)) CX), CX being every capacitance from X to ground with the input of Q5A to Q5C (Cpi, and Cmu times 1 + gm5 RY)} 0 2980 0 0 0.2 0.2 {}
+T {wY = 1 / (RY CY), CY being CDY, the collectors of Q5A to Q5C, the base of Q7 and what Q7 reflects of the IF load} 0 3010 0 0 0.2 0.2 {}
+T {T0 wX = gm5 RY / ((RF + RY) CX): drop/Vt over (RF + RY) CX, so it falls as 1/T, and the flat pair with it} 0 3040 0 0 0.2 0.2 {}
+T {The pair is maximally flat when (wX + wY)^2 = 2 (1 + T0) wX wY, which is wY = 14 wX at T0 = 7; then wn = sqrt((1 + T0) wX wY)} 0 3070 0 0 0.2 0.2 {}
+T {A fit of the loop bench return ratio gives T0 = 7.6, fX = 94 MHz and fY = 1.40 GHz at typ (pm 72 deg), 82 MHz and 1.23 GHz at slow_cold, 114 MHz and 1.53 GHz at fast_hot} 0 3100 0 0 0.2 0.2 {}
+T {A capacitor across RF puts a zero near wY that cancels it and leaves one pole, the overdamped response of a 96 deg margin} 0 3130 0 0 0.2 0.2 {}
+T {The loop bench prints T at 1 MHz and D, which it takes from the z-parameters between Y and X with the pair current cancelled.} 0 3160 0 0 0.2 0.2 {}
+T {Common-mode loop, half-circuit, broken at PG} 0 3220 0 0 0.25 0.25 {}
+T {T_cm = gm(MCY) (r_o(MMB) || r_o(MCY)) gm(MLP) R_cm, with R_cm = r_o(MLP) RF / (r_o(MLP) + RF + RL2)} 0 3250 0 0 0.2 0.2 {}
+T {R_cm is the X-to-Y difference per unit of common-mode current at X. PG (the gates of MLP and MLN) is the dominant pole.} 0 3280 0 0 0.2 0.2 {}
+T {The second pole is X itself, (RF + RL2) against its 1.4 pF. CCM feeds the mean of X straight to PG, a zero that holds the margin at 70 deg or more.} 0 3310 0 0 0.2 0.2 {}
+T {Transimpedance sizing} 0 3370 0 0 0.25 0.25 {}
+T {Z_T = A (gm5 - 1/RF) / (1/(RX RY) + (1/RX + 1/RY + gm5) / RF) per side, and A = 0.95 the follower gain into 500 ohm.} 0 3400 0 0 0.2 0.2 {}
+T {With RX much larger than RF, Z_T = A RF (gm5 RY - RY/RF) / (1 + gm5 RY). The -RY/RF term is the current fed forward through RF into RL2.} 0 3430 0 0 0.2 0.2 {}
+T {IFP rises when more current is drawn from XP.} 0 3460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1300 440 0 0 {name=QCP1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1320 410 0 0 {name=l157 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 440 0 0 {name=l158 sig_type=std_logic lab=VDD}
@@ -336,11 +350,14 @@ C {sg13g2_pr/rppd.sym} 2600 1800 0 0 {name=RVG w=0.5u l=27.6u b=0 m=1 model=rppd
 C {lab_pin.sym} 2600 1770 0 0 {name=l173 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2600 1830 0 0 {name=l174 sig_type=std_logic lab=VGH}
 T {15 kohm at the replica's 40 uA
-puts VGH 0.6 V under VG for MLH} 2630 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2860 1800 0 0 {name=CVGH w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+puts VGH 0.6 V under VG for MLH
+in high gain} 2630 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 1800 0 0 {name=CVGH w=11.5u l=11.5u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2860 1770 0 0 {name=l175 sig_type=std_logic lab=VGH}
 C {lab_pin.sym} 2860 1830 0 0 {name=l176 sig_type=std_logic lab=VDD}
-T {0.6 pF holds VGH to VDD} 2890 1840 0 0 0.2 0.2 {}
+T {0.2 pF holds VGH to VDD and lets it
+fall back within a few ns of GAIN
+going high} 2890 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 1320 0 0 {name=CCMP w=16.3u l=16.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1560 1290 0 0 {name=l177 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1560 1350 0 0 {name=l178 sig_type=std_logic lab=PG}
@@ -355,3 +372,23 @@ The difference of X cancels at PG} 1590 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3560 1320 0 0 {name=CCMN w=16.3u l=16.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3560 1290 0 0 {name=l179 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 3560 1350 0 0 {name=l180 sig_type=std_logic lab=PG}
+C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=Q5C model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 1580 -30 0 0 {name=l181 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 1540 0 0 0 {name=l182 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 1580 30 0 0 {name=l183 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 1580 0 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 3560 0 0 0 {name=Q6C model=npn13G2 spiceprefix=X Nx=10}
+C {lab_pin.sym} 3580 -30 0 0 {name=l185 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 3540 0 0 0 {name=l186 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3580 30 0 0 {name=l187 sig_type=std_logic lab=EMITTER}
+C {lab_pin.sym} 3580 0 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1800 0 0 {name=MVS w=10u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 1770 0 0 {name=l213 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 3100 1800 0 0 {name=l214 sig_type=std_logic lab=GAINB}
+C {lab_pin.sym} 3140 1830 0 0 {name=l215 sig_type=std_logic lab=VGH}
+C {lab_pin.sym} 3140 1800 0 0 {name=l216 sig_type=std_logic lab=VSS}
+T {shorts RVG in low gain, so MLH
+limits near 0.15 mA there: with its
+high-gain limit in parallel with MLL
+the low-gain output folded back
+1.02 dB from -4 to -2 dBm at slow_cold} 3150 1840 0 0 0.2 0.2 {}

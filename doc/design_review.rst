@@ -143,6 +143,112 @@ The plan was reviewed before the first circuit by hand calculation against the s
      - The bias block has a start-up path (R4, M7, M8, R5 and M9) that feeds the IREF diode and holds VB1 up while IREF is absent, and turns off once NB rises, at a cost of 4.6 uA. The npn clamps at X hold Q5 and Q6 as well.
      - power-up bench, own row powerup_vce_max at both supply ends at every corner
 
+The X node
+----------
+
+The IF loop has two poles. The slow one sits at X, the high-impedance node where the quad's collectors, the current sources MLP and MLN and the input pair meet. The fast one sits at Y, where RL2 is loaded by the pair's collectors, the follower's input and, now, CDY. A fit of the loop bench's return ratio (Tian's method, ``signoff sim signoff/micromixer.toml loop --samples 0``) gave one pole at 100 MHz and no second pole below 20 GHz at commit 7e9ba0d. The 54 fF across RF put a zero at 4.9 GHz that cancelled the Y pole, so the loop had 96 deg of margin and the IF response fell like a single pole. With the feedback capacitor gone and 1 pF from each Y to VDD, the fit gives the poles below, at the ratio of about 14 that a maximally flat pair needs at a loop gain of 7.
+
+.. list-table:: Loop poles, high gain, fitted to the loop bench's return ratio (schematic, commit STEP3)
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 MHz
+     - X pole
+     - Y pole
+     - Phase margin
+   * - typ
+     - 7.60
+     - 94 MHz
+     - 1.40 GHz
+     - 72 deg
+   * - slow_cold
+     - 9.41
+     - 82 MHz
+     - 1.23 GHz
+     - 68 deg
+   * - fast_hot
+     - 5.85
+     - 114 MHz
+     - 1.53 GHz
+     - 77 deg
+
+The X pole is set by X's capacitance against RX || (RF + RY), about 590 ohm with Y held. In the loop, the pair's input adds its Cpi and its Cmu multiplied by the gain to Y. Their product with the loop gain, T0 wX = gm5 RY / ((RF + RY) CX), is the RL2 drop over Vt divided by (RF + RY) CX, so it falls as 1/T and with wcs resistors. That is why the hot crossings droop most.
+
+The table gives each device's share of the capacitance at XP. It comes from an AC run at 100 MHz of the conversion deck at typ, LO and RF at rest, with XP and XN driven differentially through 1 F, YP and YN held by 1 F, and a 0 V source in series with each device's X terminal (rf_stage and quad extracted, the other cells schematic). The same run gives each device's conductance at X, which sets the divider of the loop gain.
+
+.. list-table:: Capacitance at XP by device, typ, high gain
+   :header-rows: 1
+
+   * - Device
+     - Commit 7e9ba0d (fF)
+     - Commit STEP3 (fF)
+   * - MLP drain, 500/0.5 um, now 1000/0.5 um
+     - 222
+     - 408
+   * - MLHP, 400 um on VG, now 100 um on VGH
+     - 784
+     - 237
+   * - CFHP across RF, now removed
+     - 55
+     - 0
+   * - CCMP to PG (new)
+     - 0
+     - 401
+   * - Bases of Q5A, Q5B and now Q5C
+     - 106
+     - 152
+   * - MSWP drain, off in high gain
+     - 55
+     - 55
+   * - QCP1 and QCP2 emitters
+     - 47
+     - 47
+   * - CCXP and RCXP
+     - 60
+     - 61
+   * - Quad collectors QA and QD (extracted)
+     - 29
+     - 29
+   * - Wiring in mixer_wires
+     - 30
+     - 30
+   * - Total
+     - 1388
+     - 1419
+
+MLHP was the largest share and far larger than its duty. Its 400 um channel was fully on in high gain, so its gate area sat on X, and it still limited at only 0.38 mA at slow_cold. On a gate 0.6 V under VG, 100 um has the same on-resistance and limits at about 2 mA. CCMP is the price of holding X at a tone's onset, and MLP is twice as wide because the loop gain at the crossing ss_res_bcs_hot needs its output resistance (doc/failures.md, under "Loop gain under 5 at the crossing ss_res_bcs_hot"). The total is therefore unchanged, and the flat passband comes from the Y pole.
+
+The noise table refers each IF-stage device's output noise to the differential current at X. It comes from the IF-stage circuit of the noise bench at 100 MHz and typ, divided by the same circuit's transimpedance (516 and 523 ohm). The quad and RF stage, held in one switching state, give 16.6 pA/rtHz at the same point on both circuits.
+
+.. list-table:: Noise current at X by device group, pA/rtHz, typ, high gain
+   :header-rows: 1
+
+   * - Devices
+     - Commit 7e9ba0d
+     - Commit STEP3
+   * - MLP, MLN
+     - 12.79 (71 %)
+     - 14.17 (76 %)
+   * - RFH and MLH
+     - 7.55 (25 %)
+     - 7.45 (21 %)
+   * - Q7, Q8
+     - 2.13
+     - 2.10
+   * - Q5 and Q6 devices
+     - 1.92
+     - 1.78
+   * - MEF sinks, RCX and RCY, RL2, the rest
+     - 1.2
+     - 1.2
+   * - IF stage in all
+     - 15.17
+     - 16.29
+
+The sources carry most of the noise, and at twice the width their gm, and so their noise current, is 11 % higher. The noise figure is 10.26 to 11.16 dB over the corners against 9.89 to 10.81 dB before.
+
+The droop row was checked with 50 fF more on each X, the wiring that drawing if_tia is expected to add: a scratch copy of mixer.spice with xxp and xxn at 80 fF, run through scratch copies of the configurations outside the tree. At fast_hot the high-gain gain at 500 MHz is 0.25 dB under its 50 MHz value (0.22 dB without the extra load), and at the crossing ss_hot_low 0.39 dB (0.33 dB without it), against the 0.5 dB limit.
+
 Changes to the plan
 -------------------
 
@@ -150,11 +256,11 @@ I0 is 0.6 mA with about 50 ohm in the emitters of Q1 to Q3, in place of 0.4 mA a
 
 The LO followers take their drive from a tap of the 100 ohm termination (15 ohm and 35 ohm per side), at 0.7 of the port swing. A full swing moves the quad tails so far at twice the LO rate that their capacitance cost about 2 dB of low-gain IIP3.
 
-The IF stage's tail is 3.2 mA with RL2 at 156 ohm, so the pair covers the IF current of a large tone, and RL2 still drops 0.25 V. X has no load resistor. Two hv pMOS current sources (500/0.5 um, 0.6 mA each) feed the quad current, and a common-mode loop (an nMOS pair at 20 uA each into a pMOS mirror, driving the sources' gates) holds the mean of X at the mean of Y (cases R18 and R23). The sources are a quarter of the gate area of 1000/1 um ones, so that the loop follows the class-AB rise of a large tone. Two npn13G2 diodes per side, from VDD to X, are off at rest and feed X from the supply once a large tone pulls it 0.6 V down, which holds Q5 and Q6 under a 0 dBm tone and at power-up. Power is 21.6 mW at typ, against the 22 mW limit, in place of the planned 16 mW.
+The IF stage's tail is 3.2 mA with RL2 at 156 ohm, so the pair covers the IF current of a large tone, and RL2 still drops 0.25 V. X has no load resistor. Two hv pMOS current sources (1000/0.5 um, 0.6 mA each) feed the quad current, and a common-mode loop (an nMOS pair at 40 uA each into a pMOS mirror, driving the sources' gates) holds the mean of X at the mean of Y (cases R18 and R23). The sources have half the gate area of 1000/1 um ones, so that the loop follows the class-AB rise of a large tone, and 0.4 pF from each X to the sources' gates moves them with the mean of X at once, which holds X at a tone's onset. Two npn13G2 diodes per side, from VDD to X, are off at rest and feed X from the supply once a large tone pulls it 0.6 V down, which holds Q5 and Q6 under a 0 dBm tone and at power-up. Power is 21.7 mW at typ, against the 22 mW limit, in place of the planned 16 mW.
 
-Low gain switches R_FL alone, with no shunt across X. Each feedback branch has an hv pMOS in series whose gate sits on a replica voltage, so that the branch current saturates at 0.6 mA in high gain and 0.9 mA in low gain, and the output compresses in place of folding back (case R16). The switch gates keep their 6.4 kohm slowing resistors. The specification's two switched feedback resistors are unchanged, at 455 ohm plus the limit's channel in high gain and 75 ohm plus the switch and limit in low gain.
+Low gain switches R_FL alone, with no shunt across X. Each feedback branch has an hv pMOS in series whose gate sits on a replica voltage, so that the branch current saturates at 0.9 mA in low gain, and the output compresses in place of folding back (case R16). The high-gain branch's gate sits 0.6 V lower in high gain, where it limits at about 2 mA, above a -10 dBm tone's IF current, and on the replica voltage in low gain. The switch gates keep their 6.4 kohm slowing resistors. The specification's two switched feedback resistors are unchanged, at 475 ohm plus the limit's channel in high gain and 75 ohm plus the switch and limit in low gain.
 
-The high-gain feedback capacitors are about 54 fF. The kit draws every npn13G2's area with a 10 % sigma whatever its size, so the mirror that sets the two tails mismatched by 22 % in one sample of the first circuit, and the quad turns that difference into LO at IF. The capacitors and the 1 pF at X take that LO current down before it reaches the output.
+The high-gain feedback has no capacitor across it, and 1 pF from each Y to VDD sets the loop's second pole for a flat passband (The X node). The kit draws every npn13G2's area with a 10 % sigma whatever its size, so the mirror that sets the two tails mismatched by 22 % in one sample of the first circuit, and the quad turns that difference into LO at IF. The 1.4 pF at X and the 1 pF at Y take that LO current down before it reaches the output.
 
 The RF node's estimated wire load is gone from rf_stage, and the tail loads in mixer.spice are 2 fF, because the extraction holds each cell's own wiring and the quad sits on the RF stage's top edge, tail stub on tail stub.
 

@@ -144,3 +144,19 @@ At slow_cold the same run stopped on the IF stage's pure-tone comparison (the lo
 Once the headroom bench took its figures over the whole record from the tone's onset, the quad's largest Vbc was 0.709 V at slow_cold and -20 C in the first nanosecond and 0.638 V after the GAIN edge back to high gain, against 0.476 V in settled high gain (`signoff sim signoff/micromixer.toml headroom --corner slow_cold --samples 0`, commit 7e9ba0d). A scratch copy of the deck that logged X, Y, PG and the device currents showed XN falling 0.40 V within 1.3 ns of the onset while XP rose 0.03 V, so the mean of X fell 0.17 V under Y. Two causes add up there. The high-gain limit MLHN has its source at FHN, an RFH drop under YN, so at slow_cold it held 0.38 mA in place of 0.6 mA, and the rest of the falling side's IF current landed on the high-impedance X. The onset also steps the class-AB current of the quad by about 0.13 mA a side within a nanosecond, far sooner than the common-mode loop answers. Speed alone did not help: the common-mode amplifier at 4 and 16 times its current gave 0.698 and 0.706 V.
 
 Scratch copies of the if_tia netlist, each run at slow_cold and -20 C, gave these figures. MLH at three times its width gave 0.451 V, but its channel took 1.7 dB off the high gain and put 1.6 pF more on X. The limiter moved to the Y side of RFH gave 0.567 V, because the swing became symmetric but no smaller. MLH at 100 um on a gate 0.6 V under VG, with RFH at 475 ohm so that RF stays 600 ohm, gave 0.566 V, and the rest was the class-AB step. Capacitors of 200, 300 and 400 fF from each X to PG, which move the sources with the mean of X at once, then gave 0.509, 0.499 and 0.493 V, and the common-mode amplifier at twice its current 0.485 V. That is the present circuit, for which `signoff sim` at typ, slow_cold and fast_hot gives these figures. The headroom bench gives 0.466 to 0.485 V over the three corners at -20 and 85 C, the mean of X dips 42 mV under Y at the onset in place of 164 mV, and Q1's least Vce stays at 0.343 V. The recovery bench gives 7 to 16 ns in high gain and 20.5 to 31 ns in low gain, the power-up bench 1.48 V at worst, and the noise figure is unchanged (9.89 to 10.81 dB).
+
+## High-gain IF droop from a single pole
+
+The high-gain IF gain at 500 MHz stood 0.57 to 0.73 dB under its 50 MHz value over the three corners and 0.96 dB at the crossing ss_hot_low (commit 7e9ba0d), against the 0.5 dB of the droop row. A fit of the loop bench's return ratio at typ gave one pole at 100 MHz and no second pole below 20 GHz: the 54 fF across RF put a zero at 4.9 GHz that cancelled the Y pole, so the loop had 96 deg of margin and the response fell like a single pole. While sizing, an AC run of the whole mixer at rest, driven by a differential current into X, stood in for the conversion bench, whose droop it reads 0.07 to 0.12 dB smaller. With the 54 fF kept, a capacitor from each Y to VDD of 0.2, 0.4, 0.6 and 1 pF gave -0.55, -0.45, -0.35 and -0.16 dB at typ, but -0.34 dB at fast_hot and about -0.5 dB at ss_hot_low. The loop's gain-bandwidth is drop/Vt over (RF + RY) CX, so it falls as 1/T and with wcs resistors, and ss_hot_low droops most. Without the capacitor across RF and with 1 pF at each Y, the conversion bench gives -0.22 to +0.27 dB at the three corners and the loop fits 94 MHz and 1.40 GHz at typ, a ratio of 15.
+
+## Loop gain under 5 at the crossing ss_res_bcs_hot
+
+The loop bench gave a high-gain loop gain of 4.68 at the crossing ss_res_bcs_hot (`signoff sim crossings/crossings.toml loop --corner ss_res_bcs_hot --samples 0`, commit 7e9ba0d) and 4.64 after the onset fix, with a divider of 0.74. The same AC run that measured the X capacitance put 455 uS at X there, 329 uS of it from MLP, which has only 0.22 V of Vsd with bcs resistors and runs near the edge of saturation when hot, and 137 uS from the pair's r_pi. A cross-coupled nMOS pair across X, a negative conductance, gave 4.77 at 20 uA and 5.21 at 40 uA, but at slow_cold its divider passed 1, so X alone had a negative resistance and could latch wherever the feedback limits. It was dropped. MLP at 1000/0.5, 1000/0.7, 1500/0.5 and 1200/0.8 um gave 4.98, 5.09, 5.09 and 5.18, but the larger gates slowed the common-mode loop, and the onset Vbc rose to 0.501 and 0.508 V at slow_cold for the 0.7 and 0.8 um ones. MLP at 1000/0.5 um with a third Nx=10 device on each side of the pair gave 5.17 and 0.480 V, and that is the circuit now. The noise figure rose by 0.35 dB to 10.26 to 11.16 dB, since MLP's noise current grows with its gm.
+
+## Quad Vbc after leaning X
+
+To make room for the X wiring, MLH was taken to 60 um (RF 660 ohm) and CCX and CCY to 25 fF. The headroom bench then gave a quad Vbc of 0.490 to 0.508 V over the corners at -20 and 85 C, the worst at fast_hot and -20 C, at 15.7 ns, while the common-mode loop still settled the onset. At fast_hot and -20 C, MLH at 100 um with RFH at 475 ohm gave 0.488 V, 150 um 0.477 V, and 100 um with the 50 fF sense capacitors 0.482 V, which is the circuit now: the headroom bench gives 0.470 to 0.487 V.
+
+## Low-gain fold-back with the raised high-gain limit
+
+The compression_lg bench gave a least step of -1.02 dB at slow_cold from -4 to -2 dBm (`signoff sim signoff/micromixer.toml compression_lg --corner slow_cold --samples 0`), and -0.91 dB at typ, against -0.64 dB at slow_cold at commit 7e9ba0d, in a short scratch copy of the bench from -10 to 0 dBm. The onset fix had already taken it to -0.81 dB. In low gain the high-gain branch stays in parallel with the low-gain one, and its limit, raised to about 2 mA for the quad's Vbc, no longer held the feedback current once the pair ran out of tail. MLL at 0.68 mA in place of 0.9 mA did not help (-1.04 dB). An nMOS switch (MVS) that shorts RVG in low gain puts MLH's gate back on VG there and gives -0.88 dB at slow_cold and -0.72 dB at typ. CVGH is now 0.2 pF so that VGH falls back within a few ns of GAIN going high, and the quad's largest Vbc after that edge is 0.486 V at slow_cold and -20 C.
