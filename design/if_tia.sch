@@ -89,12 +89,17 @@ C {lab_pin.sym} 520 910 0 0 {name=l34 sig_type=std_logic lab=LIMP}
 T {75 ohm: the 220 ohm branch
 with RF gives 150 ohm, which
 centres low gain} 550 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 780 880 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 780 880 0 0 {name=Q7A model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 800 850 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 880 0 0 {name=l36 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 800 910 0 0 {name=l37 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 800 880 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {Nx=6 follower} 810 920 0 0 0.2 0.2 {}
+T {Q7A to Q7C, three Nx=2 followers
+in place of one Nx=6. The kit draws
+each instance's area with 10% sigma
+whatever its Nx, so three instances
+cut the followers' share of the IF
+offset from 4.0 to 2.0 mV sigma} 810 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 880 0 0 {name=MEFP w=120u l=1u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 0 {name=l39 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 1020 880 0 0 {name=l40 sig_type=std_logic lab=NB}
@@ -173,7 +178,7 @@ C {lab_pin.sym} 2280 880 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 2520 880 0 0 {name=RFLN w=4u l=0.9u b=0 m=1 model=rppd body=VSS spiceprefix=X}
 C {lab_pin.sym} 2520 850 0 0 {name=l85 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 2520 910 0 0 {name=l86 sig_type=std_logic lab=LIMN}
-C {sg13g2_pr/npn13G2.sym} 2780 880 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=6}
+C {sg13g2_pr/npn13G2.sym} 2780 880 0 0 {name=Q8A model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2800 850 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2760 880 0 0 {name=l88 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 2800 910 0 0 {name=l89 sig_type=std_logic lab=IFN}
@@ -382,6 +387,26 @@ C {lab_pin.sym} 3580 -30 0 0 {name=l185 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 3540 0 0 0 {name=l186 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 3580 30 0 0 {name=l187 sig_type=std_logic lab=EMITTER}
 C {lab_pin.sym} 3580 0 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 260 1320 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 280 1290 0 0 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 1320 0 0 {name=l190 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 280 1350 0 0 {name=l191 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 280 1320 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 520 1320 0 0 {name=Q7C model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 540 1290 0 0 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 1320 0 0 {name=l194 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 540 1350 0 0 {name=l195 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 540 1320 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2260 1320 0 0 {name=Q8B model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2280 1290 0 0 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2240 1320 0 0 {name=l198 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2280 1350 0 0 {name=l199 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 2280 1320 0 0 {name=l200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2520 1320 0 0 {name=Q8C model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2540 1290 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2500 1320 0 0 {name=l202 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 2540 1350 0 0 {name=l203 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 2540 1320 0 0 {name=l204 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3120 1800 0 0 {name=MVS w=10u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3140 1770 0 0 {name=l213 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 3100 1800 0 0 {name=l214 sig_type=std_logic lab=GAINB}

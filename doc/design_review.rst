@@ -148,7 +148,7 @@ The X node
 
 The IF loop has two poles. The slow one sits at X, the high-impedance node where the quad's collectors, the current sources MLP and MLN and the input pair meet. The fast one sits at Y, where RL2 is loaded by the pair's collectors, the follower's input and, now, CDY. A fit of the loop bench's return ratio (Tian's method, ``signoff sim signoff/micromixer.toml loop --samples 0``) gave one pole at 100 MHz and no second pole below 20 GHz at commit 7e9ba0d. The 54 fF across RF put a zero at 4.9 GHz that cancelled the Y pole, so the loop had 96 deg of margin and the IF response fell like a single pole. With the feedback capacitor gone and 1 pF from each Y to VDD, the fit gives the poles below, at the ratio of about 14 that a maximally flat pair needs at a loop gain of 7.
 
-.. list-table:: Loop poles, high gain, fitted to the loop bench's return ratio (schematic, commit STEP3)
+.. list-table:: Loop poles, high gain, fitted to the loop bench's return ratio (schematic, commit 18fe2f0)
    :header-rows: 1
 
    * - Corner
@@ -181,7 +181,7 @@ The table gives each device's share of the capacitance at XP. It comes from an A
 
    * - Device
      - Commit 7e9ba0d (fF)
-     - Commit STEP3 (fF)
+     - Commit 18fe2f0 (fF)
    * - MLP drain, 500/0.5 um, now 1000/0.5 um
      - 222
      - 408
@@ -225,7 +225,7 @@ The noise table refers each IF-stage device's output noise to the differential c
 
    * - Devices
      - Commit 7e9ba0d
-     - Commit STEP3
+     - Commit 18fe2f0
    * - MLP, MLN
      - 12.79 (71 %)
      - 14.17 (76 %)
@@ -248,6 +248,42 @@ The noise table refers each IF-stage device's output noise to the differential c
 The sources carry most of the noise, and at twice the width their gm, and so their noise current, is 11 % higher. The noise figure is 10.26 to 11.16 dB over the corners against 9.89 to 10.81 dB before.
 
 The droop row was checked with 50 fF more on each X, the wiring that drawing if_tia is expected to add: a scratch copy of mixer.spice with xxp and xxn at 80 fF, run through scratch copies of the configurations outside the tree. At fast_hot the high-gain gain at 500 MHz is 0.25 dB under its 50 MHz value (0.22 dB without the extra load), and at the crossing ss_hot_low 0.39 dB (0.33 dB without it), against the 0.5 dB limit.
+
+The IF offset
+-------------
+
+The 300-sample run of commit e236730 gave an IF offset of 8.25 mV sigma. To rank its contributors, a scratch deck outside CI runs the conversion deck's circuit in high gain at typ with the LO running and no RF, and takes the mean of the differential IF voltage over the 20 LO periods that end at 12 ns. It uses the kit's mismatch model sections as signoff's sample decks do, with the same fixed seeds (``.option seed``), and sets ``mm_ok=0`` on every kit device outside the group under test, so each group's offset is its own. On one seed the deck agrees with the conversion bench within 0.1 mV. Each group ran seeds 1 to 30, except the small groups, which ran 4 or 5 and stopped once they showed under 0.2 mV.
+
+.. list-table:: IF offset by mismatch group, high gain, typ, seeds 1 to 30 (schematic, quad and RF stage extracted)
+   :header-rows: 1
+
+   * - Group
+     - Sigma before (mV)
+     - Sigma now (mV)
+   * - Every device
+     - 8.34
+     - 7.83
+   * - quad (QA to QD)
+     - 5.03
+     - 5.03
+   * - Followers Q7 and Q8
+     - 4.00
+     - 1.99
+   * - X sources MLP and MLN
+     - 3.72
+     - 3.72
+   * - Input pair Q5 and Q6
+     - 2.07
+     - 2.07
+   * - MEF sinks, RL2, the feedback, the low-gain branch, the common-mode loop and the rest of if_tia, bias, lo_buffer and rf_stage, each
+     - under 0.15
+     - not rerun
+
+"Before" is the circuit of commit 18fe2f0 less the low-gain switch MVS, "now" the present circuit, in which each follower is three Nx=2 instances in place of one Nx=6. The kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx, so three instances cut the followers' share by the square root of three. The RF stage adds nothing, because the quad takes half of each tail's DC to each X.
+
+The quad is the largest contributor, and it is drawn, so it was not changed here. On its own it takes 5.0 mV of the 6 mV goal, and with the sources and the pair the sum cannot come under 6 mV whatever is done to the followers. The sources come next. For a given length their mismatch current does not depend on their width, since the offset is ΔVth times gm, so only a longer channel helps: at 1000/0.7 um it would fall by about 30 %, but the larger gates slowed the common-mode loop and the quad's Vbc reached 0.501 V at slow_cold (doc/failures.md). The pair already has three devices a side.
+
+The conversion bench over 40 fixed-seed samples at typ (``signoff sim signoff/micromixer.toml conversion --corner typ --samples 40``, present circuit) gives an IF offset of 8.0 mV sigma, the larger of the two modes, with 19.1 mV at worst, and at most 5.3 mV of LO leakage. Forty samples give sigma to within about 11 %, so this does not show a fall from the 8.25 mV of the 300-sample run. The 300-sample run of ``make mismatch`` was not rerun here.
 
 Changes to the plan
 -------------------

@@ -160,3 +160,7 @@ To make room for the X wiring, MLH was taken to 60 um (RF 660 ohm) and CCX and C
 ## Low-gain fold-back with the raised high-gain limit
 
 The compression_lg bench gave a least step of -1.02 dB at slow_cold from -4 to -2 dBm (`signoff sim signoff/micromixer.toml compression_lg --corner slow_cold --samples 0`), and -0.91 dB at typ, against -0.64 dB at slow_cold at commit 7e9ba0d, in a short scratch copy of the bench from -10 to 0 dBm. The onset fix had already taken it to -0.81 dB. In low gain the high-gain branch stays in parallel with the low-gain one, and its limit, raised to about 2 mA for the quad's Vbc, no longer held the feedback current once the pair ran out of tail. MLL at 0.68 mA in place of 0.9 mA did not help (-1.04 dB). An nMOS switch (MVS) that shorts RVG in low gain puts MLH's gate back on VG there and gives -0.88 dB at slow_cold and -0.72 dB at typ. CVGH is now 0.2 pF so that VGH falls back within a few ns of GAIN going high, and the quad's largest Vbc after that edge is 0.486 V at slow_cold and -20 C.
+
+## IF offset sigma over 6 mV
+
+The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), against a goal of 6 mV. A ranking by mismatch group in a scratch offset deck (seeds 1 to 30, high gain, typ) gave 5.0 mV from the quad, 4.0 mV from the followers Q7 and Q8, 3.7 mV from the X sources and 2.1 mV from the input pair, and under 0.15 mV from every other group. Each follower is now three Nx=2 instances, which gives 2.0 mV. MLP and MLN at 1000/0.7 um, for about 30 % less from the sources, took the quad's Vbc at the onset to 0.498 V at fast_hot and 0.501 V at slow_cold, both at -20 C, with the common-mode amplifier at four times its current, and were dropped. The deck now gives 7.8 mV sigma, and the quad, which is drawn, keeps the goal out of reach: with the sources and the pair it alone sums to 6.6 mV.
