@@ -164,3 +164,7 @@ The compression_lg bench gave a least step of -1.02 dB at slow_cold from -4 to -
 ## IF offset sigma over 6 mV
 
 The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), against a goal of 6 mV. A ranking by mismatch group in a scratch offset deck (seeds 1 to 30, high gain, typ) gave 5.0 mV from the quad, 4.0 mV from the followers Q7 and Q8, 3.7 mV from the X sources and 2.1 mV from the input pair, and under 0.15 mV from every other group. Each follower is now three Nx=2 instances, which gives 2.0 mV. MLP and MLN at 1000/0.7 um, for about 30 % less from the sources, took the quad's Vbc at the onset to 0.498 V at fast_hot and 0.501 V at slow_cold, both at -20 C, with the common-mode amplifier at four times its current, and were dropped. The deck now gives 7.8 mV sigma, and the quad, which is drawn, keeps the goal out of reach: with the sources and the pair it alone sums to 6.6 mV.
+
+## Model bench stops on the low-gain playback
+
+On the present circuit the model bench stops at typ (`signoff sim signoff/micromixer.toml model --corner typ --samples 0`, commit 83462bd): in the low-gain playback at -30 dBm the two IM3 residuals have opposite signs, so the fit gives B3 no sign and no model row is measured. On the circuit of commit 24f252d the same bench meets every model row at typ (iip3_lg 1.33 dBm, 0.12 dB under the transistors' 1.44 dBm), so the change lies in the passband work of commit 18fe2f0, which removed the capacitor across RF and put 1 pF on each Y. The fit belongs to scripts/model.tcl and is not mended here. The transistor rows are unaffected: the two_tone bench gives a low-gain IIP3 of 1.54 to 2.60 dBm over the corners.
