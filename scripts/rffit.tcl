@@ -202,7 +202,8 @@ proc rffit::conjugate {phasor} {
 # A residual within 45 degrees of the cube's phase gives its real part. One further off comes from a
 # nonlinearity with memory, which no static cube has, so B3 is then set to give the output's IM3 magnitude
 # on top of the passed IM3, with the passed IM3's sign. Where such a level's two products then disagree in
-# sign, both take the larger product's magnitude match.
+# sign, both take the larger product's magnitude match. A value under a tenth of the passed IM3 moves the output's IM3 by under
+# 0.8 dB whatever its sign, so it is kept in the mean but takes no part in the sign checks.
 # Returns B3, the mean of every product's value, then the mean of each level, then how many products
 # were matched in magnitude.
 proc rffit::playback_fit {levels} {
@@ -231,6 +232,7 @@ proc rffit::playback_fit {levels} {
         set level_values {}
         set level_sizes {}
         set level_totals {}
+        set level_floors {}
         set level_matched 0
         foreach name {lower upper} gain [list $low_gain $high_gain] input [list $low $high] \
             output [list $low_out $high_out] first [list $near $far] second [list $far $near] {
@@ -248,6 +250,7 @@ proc rffit::playback_fit {levels} {
             }
             lappend level_sizes $size
             lappend level_totals [magnitude $total]
+            lappend level_floors [expr {0.1 * [magnitude $passed]}]
 
             if {abs(cos([angle $ratio])) >= cos($pi / 4.0)} {
                 lappend level_values [lindex $ratio 0]
@@ -266,25 +269,32 @@ proc rffit::playback_fit {levels} {
         # memory that lifts one sideband and lowers the other. Match the larger product's magnitude, as the
         # transistors' IIP3 is taken from the larger product.
         lassign $level_values lower_value upper_value
-        if {$lower_value * $upper_value < 0} {
+        lassign $level_floors lower_floor upper_floor
+        if {$lower_value * $upper_value < 0 && abs($lower_value) >= $lower_floor && abs($upper_value) >= $upper_floor} {
             if {!$level_matched} {
                 error "playback_fit: the IM3 residuals have opposite signs"
             }
             lassign $level_totals lower_total upper_total
-            set size [lindex $level_sizes [expr {$lower_total >= $upper_total ? 0 : 1}]]
+            set larger [expr {$lower_total >= $upper_total ? 0 : 1}]
+            set size [lindex $level_sizes $larger]
             if {$size eq ""} {
                 error "playback_fit: the IM3 residuals have opposite signs, and the sign of the passed IM3 is undecided"
             }
             set level_values [list $size $size]
+            set floor [lindex $level_floors $larger]
+            set level_floors [list $floor $floor]
             set level_matched 2
         }
         incr matched $level_matched
-        foreach value $level_values {
+        foreach value $level_values floor $level_floors {
+            lappend all $value
+            if {abs($value) < $floor} {
+                continue
+            }
             if {$sign && $value * $sign < 0} {
                 error "playback_fit: the IM3 residuals have opposite signs"
             }
             set sign [expr {$value < 0 ? -1 : 1}]
-            lappend all $value
         }
         lappend each [expr {([lindex $level_values 0] + [lindex $level_values 1]) / 2.0}]
     }

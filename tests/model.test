@@ -349,6 +349,18 @@ test playback-opposite {residuals of opposite signs fail} -body {
     rffit::playback_fit [list [list $inputs [lreplace $outputs 3 3 [lindex $flipped 3]]]]
 } -returnCodes error -result {playback_fit: the IM3 residuals have opposite signs}
 
+test playback-small-signs {values under a tenth of the passed IM3 take no part in the sign checks, in both orders} -body {
+    set first [playback_level 1.0 3e3]
+    set second [playback_level [expr {10 ** 0.25}] -3e3]
+    lassign [rffit::playback_fit [list $first $second]] forward
+    lassign [rffit::playback_fit [list $second $first]] backward
+    list [expr {abs($forward) < 300}] [expr {abs($backward) < 300}]
+} -result {1 1}
+
+test playback-large-signs {values of opposite signs above a tenth of the passed IM3 at two levels fail} -body {
+    rffit::playback_fit [list [playback_level 1.0 2e4] [playback_level [expr {10 ** 0.25}] -2e4]]
+} -returnCodes error -result {playback_fit: the IM3 residuals have opposite signs}
+
 test playback-no-tone {a level with no input tone fails} -body {
     lassign [playback_level 1.0 -4.2e4] inputs outputs
     rffit::playback_fit [list [list [lreplace $inputs 0 0 {0.0 0.0}] $outputs]]

@@ -167,7 +167,7 @@ The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), agains
 
 ## Model bench stops on the low-gain playback
 
-On the present circuit the model bench stops at typ (`signoff sim signoff/micromixer.toml model --corner typ --samples 0`, commit 83462bd): in the low-gain playback at -30 dBm the two IM3 residuals have opposite signs, so the fit gives B3 no sign and no model row is measured. On the circuit of commit 24f252d the same bench meets every model row at typ (iip3_lg 1.33 dBm, 0.12 dB under the transistors' 1.44 dBm), so the change lies in the passband work of commit 18fe2f0, which removed the capacitor across RF and put 1 pF on each Y. The fit belongs to scripts/model.tcl and is not mended here. The transistor rows are unaffected: the two_tone bench gives a low-gain IIP3 of 1.54 to 2.60 dBm over the corners.
+On the present IF stage the model bench stopped at typ (`signoff sim signoff/micromixer.toml model --corner typ --samples 0`, commit 83462bd): in the low-gain playback at -30 dBm the two IM3 residuals had opposite signs, so the fit gave B3 no sign and no model row was measured. On the circuit of commit 24f252d the same bench met every model row. Removing the capacitor across RF and putting 1 pF on each Y (commit 18fe2f0) took the low-gain B3 close to zero, and the two residuals, -800 and +200, lay under a hundredth of the passed IM3 (about 6e4). Their signs carry no information, since a residual under a tenth of the passed IM3 moves the output's IM3 by under 0.8 dB either way. The fit now keeps such a value in the mean but leaves it out of every sign check (two tcltest cases in tests/model.test). The same command then meets every model row at typ, with a model low-gain IIP3 of 1.70 dBm against 1.19 dBm on transistors (commit cdd6a55 with the fit mended).
 
 ## Model testbench under Verilator
 
