@@ -30,6 +30,15 @@ vsense_n xqn x_fixed 0
 vx x_fixed 0 {x_level}
 bsense iout 0 v=1k*(i(vsense_p)-i(vsense_n))
 
+* Replica of one quad unit a side, at the quad's own base levels and a quarter of its current
+* The quad's parallel units merge in its extraction and lose their names, so the tail split is read
+* on this pair. Keep its Nx equal to the quad's units.
+erep_p rep_bp 0 xfront.qbp 0 1
+erep_n rep_bn 0 xfront.qbn 0 1
+xrep_p x_fixed rep_bp rep_tail 0 npn13G2 Nx=2
+xrep_n x_fixed rep_bn rep_tail 0 npn13G2 Nx=2
+brep rep_tail 0 i=-(i(vsense_p)+i(vsense_n))/4
+
 * IF stage alone, drawing the quad's DC currents
 xbias_if vdd 0 iref_if vb1_if vbq_if vlo_if nb_if bias
 xif vdd 0 xp xn gain nb_if ifp ifn if_tia
@@ -58,19 +67,11 @@ foreach state 1 2
   op
 
   * Take the tail split from the operating point
-  let on_a = @q.xfront.xquad.xqa.qnpn13g2[ic]
-  let on_b = @q.xfront.xquad.xqb.qnpn13g2[ic]
-  let on_c = @q.xfront.xquad.xqc.qnpn13g2[ic]
-  let on_d = @q.xfront.xquad.xqd.qnpn13g2[ic]
-  let split = on_a/on_b
-  if on_c/on_d < split
-    let split = on_c/on_d
-  end
+  let on_p = @q.xrep_p.qnpn13g2[ic]
+  let on_n = @q.xrep_n.qnpn13g2[ic]
+  let split = on_p/on_n
   if $state = 2
-    let split = on_b/on_a
-    if on_d/on_c < split
-      let split = on_d/on_c
-    end
+    let split = on_n/on_p
   end
   echo "tail_split_state$state = $&split"
   if split < $worst_split

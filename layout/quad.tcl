@@ -4,6 +4,10 @@
 set nx 2
 set dummy_nx $nx
 
+# Hold two units of each device in a 2 x 4 core inside a ring of dummies
+set columns 4
+set rows 6
+
 # Describe the kit's npn13G2 cell against its origin (the first emitter), in um
 set span [expr {($nx - 1) * 1.85}]
 set ring_left -3.15
@@ -25,8 +29,8 @@ set emitter_top 0.77
 # Lay neighbouring rings on top of each other
 set pitch_x [expr {$ring_right - $ring_left - $ring_width}]
 set pitch_y [expr {$ring_top - $ring_bottom - $ring_width}]
-set cell_width [expr {$implant_right - $implant_left + 3 * $pitch_x}]
-set cell_height [expr {$implant_top - $implant_bottom + 3 * $pitch_y}]
+set cell_width [expr {$implant_right - $implant_left + ($columns - 1) * $pitch_x}]
+set cell_height [expr {$implant_top - $implant_bottom + ($rows - 1) * $pitch_y}]
 set centre_x [expr {$cell_width / 2.0}]
 
 # Set the wiring
@@ -81,7 +85,7 @@ proc riser_x {name distance} {
 }
 
 proc is_core {column row} {
-    return [expr {$column in {1 2} && $row in {1 2}}]
+    return [expr {$column in {1 2} && $row >= 1 && $row <= 4}]
 }
 
 # Make the kit devices
@@ -94,14 +98,14 @@ gds readonly true
 gds read devices.gds
 load quad
 
-# Place QA QB over QC QD inside a ring of dummies
-puts "quad: placing a 4 x 4 array"
-foreach {name column row} {QA 1 2 QB 2 2 QC 1 1 QD 2 1} {
+# Place the units A B / C D / C D / A B from the top, so that XP (A, D) and XN (B, C) share one centroid
+puts "quad: placing a $columns x $rows array"
+foreach {name column first second} {QA 1 1 4 QB 2 1 4 QC 1 2 3 QD 2 2 3} {
     set column_of($name) $column
-    set row_of($name) $row
+    set rows_of($name) [list $first $second]
 }
-for {set row 0} {$row < 4} {incr row} {
-    for {set column 0} {$column < 4} {incr column} {
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
         set master [expr {[is_core $column $row] ? "quad_npn" : "quad_dummy"}]
         box values 0 0 0 0
         getcell $master child 0 0 parent [at [device_x $column]] [at [device_y $row]]
@@ -110,8 +114,8 @@ for {set row 0} {$row < 4} {incr row} {
 
 # Short every dummy terminal to a substrate contact on its ring
 puts "quad: tying the dummies"
-for {set row 0} {$row < 4} {incr row} {
-    for {set column 0} {$column < 4} {incr column} {
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
         if {[is_core $column $row]} continue
         set x [device_x $column]
         set y [device_y $row]
@@ -123,34 +127,38 @@ for {set row 0} {$row < 4} {incr row} {
     }
 }
 
-# Join the emitters of each row and drop a Metal3 stub to the bottom edge
+# Join the emitters of each row and drop a Metal3 stub from both rows of a tail to the bottom edge
 puts "quad: wiring the tails"
 foreach {left right tail side index} {QA QB TAILP -1 3 QC QD TAILN 1 4} {
-    set y [expr {[device_y $row_of($left)] + $emitter_y}]
     set left_x [device_x $column_of($left)]
     set right_x [device_x $column_of($right)]
-    rect metal2 [expr {$left_x + $span + $emitter_end}] [expr {$y - 0.3}] \
-        [expr {$right_x - $emitter_end}] [expr {$y + 0.3}]
-
-    # Land the stub on the outer emitter at the point nearest to it, with a Metal3 jog where
-    # a short emitter does not reach under the stub
     set stub_x [expr {$centre_x + $side * $tail_offset}]
     set stub_left [expr {$stub_x - $tail_width / 2.0}]
     set stub_right [expr {$stub_x + $tail_width / 2.0}]
     set outer_x [expr {$side < 0 ? $left_x : $right_x}]
     set via_x [expr {max($outer_x - $emitter_end + 0.25, min($stub_x, $outer_x + $span + $emitter_end - 0.25))}]
-    rect metal3 $stub_left 0 $stub_right [expr {$y + 0.7}]
-    rect metal3 [expr {min($stub_left, $via_x - 0.15)}] [expr {$y - 0.7}] \
-        [expr {max($stub_right, $via_x + 0.15)}] [expr {$y + 0.7}]
-    via via2 $via_x $y 0.3 1.4
+    set top 0
+    foreach row $rows_of($left) {
+        set y [expr {[device_y $row] + $emitter_y}]
+        set top [expr {max($top, $y)}]
+        rect metal2 [expr {$left_x + $span + $emitter_end}] [expr {$y - 0.3}] \
+            [expr {$right_x - $emitter_end}] [expr {$y + 0.3}]
+
+        # Land the stub on the outer emitter at the point nearest to it, with a Metal3 jog where
+        # a short emitter does not reach under the stub
+        rect metal3 [expr {min($stub_left, $via_x - 0.15)}] [expr {$y - 0.7}] \
+            [expr {max($stub_right, $via_x + 0.15)}] [expr {$y + 0.7}]
+        via via2 $via_x $y 0.3 1.4
+    }
+    rect metal3 $stub_left 0 $stub_right [expr {$top + 0.7}]
     pin $tail $index metal3 $stub_left 0 $stub_right $tail_width
 }
 
-# Run each base pair on a Metal2 trunk over the outer ring, out to the side edge
+# Run each column's four bases on a Metal2 trunk over the outer ring, out to the side edge
 puts "quad: wiring the bases"
-set exit_y [expr {([device_y 1] + [device_y 2]) / 2.0 + 0.2}]
-foreach {top bottom base side index} {QA QC QBP -1 1 QB QD QBN 1 2} {
-    set x [device_x $column_of($top)]
+set exit_y [expr {([device_y 2] + [device_y 3]) / 2.0 + 0.2}]
+foreach {name base side index} {QA QBP -1 1 QB QBN 1 2} {
+    set x [device_x $column_of($name)]
     if {$side < 0} {
         set trunk_x [expr {$x + $ring_left + $ring_width / 2.0}]
         set end_x [expr {$x - $base_end}]
@@ -160,43 +168,50 @@ foreach {top bottom base side index} {QA QC QBP -1 1 QB QD QBN 1 2} {
         set end_x [expr {$x + $span + $base_end}]
         set edge $cell_width
     }
-    foreach name [list $top $bottom] {
-        set y [expr {[device_y $row_of($name)] + $base_y}]
+    for {set row 1} {$row <= 4} {incr row} {
+        set y [expr {[device_y $row] + $base_y}]
         rect metal1 [expr {$trunk_x + $side * 0.15}] [expr {$y - 0.15}] \
             [expr {$end_x - $side * 0.15}] [expr {$y + 0.15}]
         via via1 $trunk_x $y
     }
-    rect metal2 [expr {$trunk_x - $trunk_width / 2.0}] \
-        [expr {[device_y $row_of($bottom)] + $base_y - 0.15}] \
-        [expr {$trunk_x + $trunk_width / 2.0}] [expr {[device_y $row_of($top)] + $base_y + 0.15}]
+    rect metal2 [expr {$trunk_x - $trunk_width / 2.0}] [expr {[device_y 1] + $base_y - 0.15}] \
+        [expr {$trunk_x + $trunk_width / 2.0}] [expr {[device_y 4] + $base_y + 0.15}]
     rect metal2 $edge [expr {$exit_y - $trunk_width / 2.0}] \
         $trunk_x [expr {$exit_y + $trunk_width / 2.0}]
     pin $base $index metal2 $edge [expr {$exit_y - $trunk_width / 2.0}] \
         [expr {$edge - $side * $pin_depth}] [expr {$exit_y + $trunk_width / 2.0}]
 }
 
-# Cross the collectors between the rows. Each lower device rises on Metal3 near the centre line
-# to its own Metal4 track and joins the upper device of the other column, so XP and XN have
-# equal lengths and cross once, where the XP riser passes under the XN track. The risers keep
-# clear of the tail stubs at every Nx.
+# Cross the collectors between the columns. The outer units (A, B) of each column rise on a Metal3
+# riser away from the centre line and the inner units (C, D) on one nearer to it. A Metal4 track
+# between the two inner rows joins each outer riser to the inner riser of the other column, so XP
+# and XN have equal lengths and cross once each, where a track passes over the other net's inner
+# riser. The risers keep clear of the tail stubs at every Nx.
 puts "quad: wiring the collectors"
-set track_xn [expr {[device_y 1] + 2.66}]
-set track_xp [expr {[device_y 1] + 3.76}]
-foreach {bottom top net track index} [list QD QA XP $track_xp 5 QC QB XN $track_xn 6] {
-    set bottom_x [riser_x $bottom $inner_riser]
-    set top_x [riser_x $top $outer_riser]
-    set half [expr {$riser_width / 2.0}]
+set track_xn [expr {[device_y 2] + 2.66}]
+set track_xp [expr {[device_y 2] + 3.76}]
+set half [expr {$riser_width / 2.0}]
+foreach {outer inner net track index} [list QA QD XP $track_xp 5 QB QC XN $track_xn 6] {
+    set outer_x [riser_x $outer $outer_riser]
+    set inner_x [riser_x $inner $inner_riser]
+    foreach {name x} [list $outer $outer_x $inner $inner_x] {
+        set ends {}
+        foreach row $rows_of($name) {
+            set y [expr {[device_y $row] + $collector_y}]
+            lappend ends $y
+            via {via1 via2} $x $y 0.4 0.4
+        }
+        rect metal3 [expr {$x - $half}] [lindex $ends 0] [expr {$x + $half}] [lindex $ends 1]
+        via via3 $x $track
+    }
+    rect metal4 [expr {min($outer_x, $inner_x) - $half}] [expr {$track - $half}] \
+        [expr {max($outer_x, $inner_x) + $half}] [expr {$track + $half}]
 
-    via {via1 via2} $bottom_x [expr {[device_y $row_of($bottom)] + $collector_y}] 0.4 0.4
-    rect metal3 [expr {$bottom_x - $half}] [expr {[device_y $row_of($bottom)] + $collector_y}] \
-        [expr {$bottom_x + $half}] $track
-    via via3 $bottom_x $track
-    rect metal4 [expr {min($bottom_x, $top_x) - $half}] [expr {$track - $half}] \
-        [expr {max($bottom_x, $top_x) + $half}] [expr {$track + $half}]
-    rect metal4 [expr {$top_x - $half}] [expr {$track - $half}] [expr {$top_x + $half}] $cell_height
-    via {via1 via2 via3} $top_x [expr {[device_y $row_of($top)] + $collector_y}] 0.4 0.4
-    pin $net $index metal4 [expr {$top_x - $half}] [expr {$cell_height - $pin_depth}] \
-        [expr {$top_x + $half}] $cell_height
+    # Start both outlets at the lower track, so that XP and XN carry equal Metal4
+    rect metal4 [expr {$outer_x - $half}] [expr {min($track_xn, $track_xp) - $half}] \
+        [expr {$outer_x + $half}] $cell_height
+    pin $net $index metal4 [expr {$outer_x - $half}] [expr {$cell_height - $pin_depth}] \
+        [expr {$outer_x + $half}] $cell_height
 }
 
 # Label the substrate on the strap of the lower left dummy
