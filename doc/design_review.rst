@@ -258,32 +258,175 @@ The 300-sample run of commit e236730 gave an IF offset of 8.25 mV sigma. To rank
    :header-rows: 1
 
    * - Group
-     - Sigma before (mV)
-     - Sigma now (mV)
+     - One follower device a side (mV)
+     - Three follower units a side (mV)
+     - Two units per quad device (mV)
    * - Every device
      - 8.34
      - 7.83
-   * - quad (QA to QD)
+     - 6.04
+   * - quad (QA to QD, now QA1 to QD2)
      - 5.03
      - 5.03
+     - 2.92
    * - Followers Q7 and Q8
      - 4.00
      - 1.99
+     - not rerun
    * - X sources MLP and MLN
      - 3.72
      - 3.72
+     - not rerun
    * - Input pair Q5 and Q6
      - 2.07
      - 2.07
+     - not rerun
    * - MEF sinks, RL2, the feedback, the low-gain branch, the common-mode loop and the rest of if_tia, bias, lo_buffer and rf_stage, each
      - under 0.15
      - not rerun
+     - not rerun
 
-"Before" is the circuit of commit 18fe2f0 less the low-gain switch MVS, "now" the present circuit, in which each follower is three Nx=2 instances in place of one Nx=6. The kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx, so three instances cut the followers' share by the square root of three. The RF stage adds nothing, because the quad takes half of each tail's DC to each X.
+The first column is the circuit of commit 18fe2f0 less the low-gain switch MVS, with each follower one Nx=6 device. The second is commit 83462bd, in which each follower is three Nx=2 instances. The third is commit 6971c2b, in which each quad device is two Nx=2 units. The quad and every device were run again on commit cdd6a55, which holds the circuit of commit 83462bd, and gave the same 5.03 and 7.83 mV. For those runs and the third column the deck was cut from the sample deck of ``signoff sim signoff/micromixer.toml conversion --corner typ --samples 2`` on the same commit, so that the extracted quad is the one drawn there. The kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx, so n instances cut a device's share by the square root of n. The RF stage adds nothing, because the quad takes half of each tail's DC to each X.
 
-The quad is the largest contributor, and it is drawn, so it was not changed here. On its own it takes 5.0 mV of the 6 mV goal, and with the sources and the pair the sum cannot come under 6 mV whatever is done to the followers. The sources come next. For a given length their mismatch current does not depend on their width, since the offset is ΔVth times gm, so only a longer channel helps: at 1000/0.7 um it would fall by about 30 %, but the larger gates slowed the common-mode loop and the quad's Vbc reached 0.501 V at slow_cold (doc/failures.md). The pair already has three devices a side.
+The quad was the largest contributor, so each of QA to QD is now two identical Nx=2 units in parallel (QA1 and QA2, and so on). The square root of two predicts 3.6 mV for the quad. The deck gives 2.92 mV, 18 % under that, or about 1.4 times the 13 % standard error of a 30-seed sigma. The whole circuit comes to 6.04 mV, about the 6 mV goal. The sources come next. For a given length their mismatch current does not depend on their width, since the offset is ΔVth times gm, so only a longer channel helps: at 1000/0.7 um it would fall by about 30 %, but the larger gates slowed the common-mode loop and the quad's Vbc reached 0.501 V at slow_cold (doc/failures.md). The pair already has three devices a side.
 
-The conversion bench over 40 fixed-seed samples at typ (``signoff sim signoff/micromixer.toml conversion --corner typ --samples 40``, present circuit) gives an IF offset of 8.0 mV sigma, the larger of the two modes, with 19.1 mV at worst, and at most 5.3 mV of LO leakage. Forty samples give sigma to within about 11 %, so this does not show a fall from the 8.25 mV of the 300-sample run. The 300-sample run of ``make mismatch`` was not rerun here.
+Two units of Nx=1, which keep the old emitter area, were compared with two of Nx=2 on the schematic at typ. The runs used commit cdd6a55 with scratch quad netlists and scratch copies of the configurations that simulate the quad's schematic in place of its layout (``signoff sim`` of the switching, conversion and noise benches, the noise bench as changed in commit 6971c2b). Nx=2 units switch better, so they were kept.
+
+.. list-table:: Quad unit choice, typ, schematic
+   :header-rows: 1
+
+   * - Quad
+     - k_lo
+     - High-gain conversion gain (dB)
+     - Low-gain conversion gain (dB)
+     - Noise figure (dB)
+   * - One Nx=2 device each
+     - 0.9760
+     - 15.860
+     - 4.172
+     - 10.670
+   * - Two Nx=1 units each
+     - 0.9758
+     - 15.858
+     - 4.170
+     - 10.670
+   * - Two Nx=2 units each
+     - 0.9785
+     - 15.880
+     - 4.192
+     - 10.674
+
+The layout places the eight units in a common-centroid core of two columns by four rows, A B, C D, C D and A B from the top, inside a ring of 16 dummies (31.5 x 38.2 um). Column 1 holds every QBP base and column 2 every QBN base, each on one trunk. The two A-B rows join TAILP and the two C-D rows TAILN. In each column the outer units rise on one Metal3 riser and the inner units on another, and two Metal4 tracks between the inner rows join each outer riser to the other column's inner riser, so XP and XN have equal lengths and cross symmetrically. DRC and LVS are clean (``signoff run signoff/quad.toml --only drc,lvs,pex``, commit 6971c2b). The planted layout fault crosses the inner risers (QC on XP, QD on XN) and fails LVS of the quad.
+
+The larger quad loads X and the LO. An AC run at 100 MHz of the conversion bench's typ deck, LO and RF at rest, Y held, with each pin pair of the quad driven differentially through a 0 V source, gives the quad's extracted capacitance per pin below (commits cdd6a55 and 6971c2b). The added 14 fF is 1 % of the 1.42 pF at X (The X node). At typ the high-gain gain at IF 1.5 GHz falls by 0.1 dB (conversion bench, both commits) and the high-gain loop gain at 1 MHz is 7.53 against the 7.60 of the loop table above. The switching factor rises slightly, which shows that the LO followers drive the larger base load.
+
+.. list-table:: Quad's extracted capacitance per pin, typ
+   :header-rows: 1
+
+   * - Pin
+     - One device each (fF)
+     - Two units each (fF)
+   * - XP, XN
+     - 29.2
+     - 43.1
+   * - QBP, QBN
+     - 26.5
+     - 48.9
+
+The rows below were rerun on commit 6971c2b with ``signoff sim signoff/micromixer.toml BENCH --corner CORNER --samples 0`` and, for k_lo, ``signoff sim signoff/quad.toml switching``, rf_stage and quad extracted and the other cells schematic. Each is met. The headroom rows give the worse of -20 and 85 C. The two_tone bench was run too, because the quad's emitters load the tails (case R15). The compression, recovery, overload, power-up and model benches were not rerun.
+
+.. list-table:: Rows with the split quad, commit 6971c2b
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+   * - High-gain conversion gain (dB)
+     - at least 12
+     - 15.86
+     - 16.69
+     - 14.88
+   * - Low-gain conversion gain (dB)
+     - 0 to 6
+     - 4.18
+     - 5.23
+     - 2.96
+   * - High-gain IF gain at 500 MHz less 50 MHz (dB)
+     - within 0.5
+     - 0.06
+     - 0.28
+     - -0.23
+   * - High-gain gain at IF 1.5 GHz less IF 50 MHz (dB)
+     - at most -5 at typ
+     - -7.66
+     - -7.67
+     - -7.91
+   * - Supply power, worse mode (mW)
+     - at most 22 at typ
+     - 21.69
+     - 19.12
+     - 24.28
+   * - IF loop gain at 1 MHz, high gain
+     - at least 5
+     - 7.53
+     - 9.32
+     - 5.80
+   * - IF loop gain at 1 MHz, low gain
+     - at least 5
+     - 8.15
+     - 10.07
+     - 6.37
+   * - IF loop phase margin, high gain (deg)
+     - at least 50
+     - 72.1
+     - 68.2
+     - 77.2
+   * - IF loop phase margin, low gain (deg)
+     - at least 50
+     - 65.8
+     - 58.4
+     - 74.2
+   * - Common-mode loop phase margin (deg)
+     - at least 50
+     - 81.8
+     - 85.5
+     - 78.6
+   * - Quad's largest Vbc at -10 dBm (V)
+     - at most 0.5
+     - 0.480
+     - 0.483
+     - 0.478
+   * - Q1's least Vce at -10 dBm (V)
+     - at least 0.3
+     - 0.636
+     - 0.357
+     - 0.912
+   * - High-gain noise figure (dB)
+     - at most 12
+     - 10.68
+     - not run
+     - not run
+   * - RF S11, worst from 3.1 to 4.8 GHz (dB)
+     - at most -8
+     - -14.08
+     - not run
+     - not run
+   * - Low-gain IIP3 on transistors, worse of -35 and -30 dBm (dBm)
+     - at least -5
+     - 1.09
+     - 0.17
+     - 2.02
+   * - Switching factor k_lo
+     - at least 0.9
+     - 0.977
+     - 0.983
+     - 0.967
+
+On commit cdd6a55 the same switching bench gives k_lo 0.976, 0.981 and 0.966, and the conversion bench at typ gives 15.85 dB in high gain and 4.17 dB in low gain. The two_tone bench gave a low-gain IIP3 of 1.54 to 2.60 dBm over the corners on commit 83462bd (doc/failures.md, under "Model bench stops on the low-gain playback"), so the least over the corners fell from 1.54 to 0.17 dBm, which fits the larger emitter capacitance on the tails. It was not rerun on commit cdd6a55.
+
+The conversion bench over 40 fixed-seed samples at typ (``signoff sim signoff/micromixer.toml conversion --corner typ --samples 40``) gives an IF offset of 7.2 mV sigma on commit 6971c2b, the larger of the two modes, with 18.9 mV at worst, and at most 5.2 mV of LO leakage. The same run on commit 83462bd gave 8.0 mV sigma, 19.1 mV at worst and 5.3 mV of LO leakage. Seeds 1 to 30 of the new run give 6.0 mV in high gain, as the offset deck does, and seeds 31 to 40 give 9.9 mV. Forty samples give sigma to within about 11 %, so the 30-seed deck is the better measure of the change. The 300-sample run of ``make mismatch`` was not rerun here.
 
 Changes to the plan
 -------------------

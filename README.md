@@ -9,10 +9,10 @@ A double-balanced downconversion mixer for a 3.1 to 4.8 GHz ultra-wideband recei
   (100 Ω, DC at VLO)  EF, AC-coupled          │                │
                               ▼               │                │
   RFIN ─┤├─► rf_stage ──TAILP,TAILN──► quad ──XP,XN──► if_tia ──► IFP,IFN
-  (pad 80 fF)  Q1 CB, Q2/Q3 mirror,   4 × npn13G2      Cherry-Hooper TIA,    (1 kΩ ∥ 0.5 pF)
-               Q4 cascode, 50 Ω       Nx = 2, drawn    X current sources,
-               in every emitter,      with dummies     limited feedback
-               drawn
+  (pad 80 fF)  Q1 CB, Q2/Q3 mirror,   8 × npn13G2      Cherry-Hooper TIA,    (1 kΩ ∥ 0.5 pF)
+               Q4 cascode, 50 Ω       Nx = 2, two a    X current sources,
+               in every emitter,      device, drawn    limited feedback
+               drawn                  with dummies
                    ▲ VB1                   ▲ VBQ             ▲ NB, GAIN
   IREF ──► bias ───┴─────────────────────────┴─────────────────┘
 ```
@@ -65,7 +65,7 @@ The table holds every row of the specification and the project's own rows, from 
 
 The rated input is -10 dBm available at RFIN, where the quad stays forward-active and Q1 keeps 0.3 V of Vce. The absolute maximum is 0 dBm in either mode, with GAIN toggled, at 2.25 to 2.75 V and -20 to 85 C: devices may saturate there but no npn13G2 sees more than 1.5 V, and the gain comes back within 1 dB in 50 ns. Power is 21.6 mW at typ and 24.2 mW at fast_hot (2.75 V, 85 C), in either mode. The input P1dB is -13.6 dBm in high gain at every corner and -6.8 to -7.9 dBm in low gain (compression benches).
 
-The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the quad's lower collectors crossed in layout/quad.tcl) fails LVS of the quad. The 300-sample mismatch run in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. The crossings were not rerun on the present IF stage, so they describe the earlier circuit of their commit.
+The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the collectors of the quad's inner units, QC and QD, crossed in layout/quad.tcl) fails LVS of the quad. The 300-sample mismatch run in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. The crossings were not rerun on the present IF stage, so they describe the earlier circuit of their commit.
 
 `.ci/run` on a clean clone of commit cfa17e1, which judges the model fault on the own row model_typ and runs the 0 dBm level as the bench overload, also ended SIGNOFF PASS for signoff/micromixer.toml (39 of 39 rows, both faults caught) and took 28 min 13 s on 8 cores, over the 25 minute target. Its spec check took 1165 s and its fault check 492 s, almost all of it the model bench under the model fault, which runs at most three ngspice processes at once.
 

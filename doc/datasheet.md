@@ -20,7 +20,7 @@ The micromixer converts a 3.1 to 4.8 GHz ultra-wideband RF signal to a different
 |---|---|---|
 | bias | mirrors IREF into the RF stage's bias VB1, the quad-base level VBQ, the LO buffer's level and the IF stage's current sinks | schematic |
 | rf_stage | Q1 (common base) and the Q2/Q3 mirror give equal and opposite tail currents of 0.6 mA at rest, with 50 ohm in every emitter for linearity | drawn, 104.8 x 53.3 um |
-| quad | four npn13G2 (Nx = 2) in a common-centroid 4 x 4 array with 12 dummies | drawn, 31.5 x 25.7 um |
+| quad | four npn13G2 devices, each two Nx = 2 units in parallel, in a common-centroid 4 x 6 array with 16 dummies | drawn, 31.5 x 38.2 um |
 | lo_buffer | 100 ohm differential termination, emitter followers that take the LO at 0.7 of the port swing, AC coupling to the quad bases | schematic |
 | if_tia | Cherry-Hooper transimpedance stage (3.2 mA tail), X fed by hv pMOS current sources under a common-mode loop, current-limited feedback switched by GAIN, npn clamps from VDD to X, emitter-follower outputs | schematic |
 

@@ -163,7 +163,7 @@ The compression_lg bench gave a least step of -1.02 dB at slow_cold from -4 to -
 
 ## IF offset sigma over 6 mV
 
-The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), against a goal of 6 mV. A ranking by mismatch group in a scratch offset deck (seeds 1 to 30, high gain, typ) gave 5.0 mV from the quad, 4.0 mV from the followers Q7 and Q8, 3.7 mV from the X sources and 2.1 mV from the input pair, and under 0.15 mV from every other group. Each follower is now three Nx=2 instances, which gives 2.0 mV. MLP and MLN at 1000/0.7 um, for about 30 % less from the sources, took the quad's Vbc at the onset to 0.498 V at fast_hot and 0.501 V at slow_cold, both at -20 C, with the common-mode amplifier at four times its current, and were dropped. The deck now gives 7.8 mV sigma, and the quad, which is drawn, keeps the goal out of reach: with the sources and the pair it alone sums to 6.6 mV.
+The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), against a goal of 6 mV. A ranking by mismatch group in a scratch offset deck (seeds 1 to 30, high gain, typ) gave 5.0 mV from the quad, 4.0 mV from the followers Q7 and Q8, 3.7 mV from the X sources and 2.1 mV from the input pair, and under 0.15 mV from every other group. Each follower is now three Nx=2 instances, which gives 2.0 mV. MLP and MLN at 1000/0.7 um, for about 30 % less from the sources, took the quad's Vbc at the onset to 0.498 V at fast_hot and 0.501 V at slow_cold, both at -20 C, with the common-mode amplifier at four times its current, and were dropped. The deck now gives 7.8 mV sigma, and the quad, which is drawn, keeps the goal out of reach: with the sources and the pair it alone sums to 6.6 mV. Each quad device is now two Nx=2 units (commit 6971c2b), and the deck gives 2.9 mV for the quad and 6.0 mV in all.
 
 ## Model bench stops on the low-gain playback
 
@@ -182,3 +182,7 @@ With these fixed, both simulators gave the same conversion gain, IIP3 and sweep 
 ## Netlists without .subckt when make runs with no PWD
 
 `env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=/opt/pdk make sim BENCH=s11` on a fresh copy stopped at `build/netlist/bias.spice: no .subckt bias`, with the Makefile's relative paths and again with every path absolute. The kit's xschemrc sets its netlist folder from `$env(PWD)`, which fails when PWD is unset, and the project's xschemrc sources it before `set top_is_subckt 1`, so that setting is never read. The Makefile now starts xschem with `PWD=$(CURDIR)` as well as absolute paths, and the same command netlists every cell.
+
+## Noise bench without the quad's device names
+
+With each quad device split into two Nx=2 units, the noise bench stopped at typ with "no such device or model name q.xfront.xquad.xqa.qnpn13g2" (`signoff sim` of scratch configurations with the split quad's schematic). The units are XQA1 to XQD2 in the schematic and X0 to X23 in the extraction, where netgen merges parallel devices and signoff keeps no schematic name, so no device name serves both views and the bench's tail split could not be read on the quad. The bench now reads it on a replica pair of its own, one Nx=2 unit a side with its bases copied from the quad's bases and a quarter of the quad's current in its emitters. On the unsplit quad's schematic (the quad netlist of commit cdd6a55, `signoff sim` of the noise bench at typ) the replica gives 2.54e6:1 where the quad's own devices gave 2.11e6:1 at twice the replica's current, and the noise figure is unchanged at 10.67 dB. On the extracted split quad (commit 6971c2b) the split is 2.56e6:1.
