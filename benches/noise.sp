@@ -35,8 +35,8 @@ bsense iout 0 v=1k*(i(vsense_p)-i(vsense_n))
 * on this pair. Keep its Nx equal to the quad's units.
 erep_p rep_bp 0 xfront.qbp 0 1
 erep_n rep_bn 0 xfront.qbn 0 1
-xrep_p x_fixed rep_bp rep_tail 0 npn13G2 Nx=2
-xrep_n x_fixed rep_bn rep_tail 0 npn13G2 Nx=2
+xrep_p x_fixed rep_bp rep_tail 0 npn13G2 Nx=1
+xrep_n x_fixed rep_bn rep_tail 0 npn13G2 Nx=1
 brep rep_tail 0 i=-(i(vsense_p)+i(vsense_n))/4
 
 * IF stage alone, drawing the quad's DC currents

@@ -1,11 +1,11 @@
 # Gilbert quad layout
 
 # Size the devices as in design/quad.sch
-set nx 2
+set nx 1
 set dummy_nx $nx
 
-# Hold two units of each device in a 2 x 4 core inside a ring of dummies
-set columns 4
+# Hold two units of each device in a 2 x 4 core with a row of dummies above and below
+set columns 2
 set rows 6
 
 # Describe the kit's npn13G2 cell against its origin (the first emitter), in um
@@ -34,10 +34,11 @@ set cell_height [expr {$implant_top - $implant_bottom + ($rows - 1) * $pitch_y}]
 set centre_x [expr {$cell_width / 2.0}]
 
 # Set the wiring
-set tail_offset 6.0
+set tail_offset [expr {$nx == 1 ? 5.0 : 6.0}]
 set tail_width 2.0
-set inner_riser 2.6
-set outer_riser 3.4
+# Keep the outer collector riser 0.22 um clear of the tail jog, which lands on the outer emitter's end
+set inner_riser [expr {$nx == 1 ? 2.2 : 2.6}]
+set outer_riser [expr {$nx == 1 ? 2.95 : 3.4}]
 set riser_width 0.5
 set trunk_width 0.5
 set pin_depth 0.5
@@ -80,12 +81,12 @@ proc device_y {row} {
 }
 
 proc riser_x {name distance} {
-    set side [expr {$::column_of($name) == 1 ? -1 : 1}]
+    set side [expr {$::column_of($name) == 0 ? -1 : 1}]
     return [expr {$::centre_x + $side * $distance}]
 }
 
 proc is_core {column row} {
-    return [expr {$column in {1 2} && $row >= 1 && $row <= 4}]
+    return [expr {$row >= 1 && $row <= 4}]
 }
 
 # Make the kit devices
@@ -100,7 +101,7 @@ load quad
 
 # Place the units A B / C D / C D / A B from the top, so that XP (A, D) and XN (B, C) share one centroid
 puts "quad: placing a $columns x $rows array"
-foreach {name column first second} {QA 1 1 4 QB 2 1 4 QC 1 2 3 QD 2 2 3} {
+foreach {name column first second} {QA 0 1 4 QB 1 1 4 QC 0 2 3 QD 1 2 3} {
     set column_of($name) $column
     set rows_of($name) [list $first $second]
 }

@@ -77,7 +77,8 @@ module micromixer #(
 
   // Bound each cube with the same first and third order terms
   // A compressive cube becomes limit*tanh(linear*x/limit) with limit = sqrt(linear^3/(3*|cubic|)). An expansive
-  // one follows the cube up to the turn that its block run showed and holds its value beyond.
+  // one follows the cube up to the turn that its block run showed. The front end holds its value beyond the
+  // turn. The IF stage goes on at the turn's gain, since its output still rises there, up to the clip.
   bit front_compressive, if_compressive;
   real front_limit, if_limit;
 
@@ -160,7 +161,7 @@ module micromixer #(
         v_static = r_t * if_limit * $tanh(i_if / if_limit);
       end else begin
         held = i_if > i_turn ? i_turn : (i_if < -i_turn ? -i_turn : i_if);
-        v_static = r_t * (held + b3 * held ** 3);
+        v_static = r_t * (held + b3 * held ** 3 + (1.0 + 3.0 * b3 * i_turn ** 2) * (i_if - held));
       end
       v_if = v_if + pole * (v_static - v_if);
       v_out = v_if > v_clip ? v_clip : (v_if < -v_clip ? -v_clip : v_if);

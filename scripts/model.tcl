@@ -383,10 +383,8 @@ proc playback_done {mode backoff inputs directory} {
         }
         lappend levels [result playback_${mode}_m$level]
     }
-    lassign [rffit::playback_fit $levels] b3 each matched
-    if {$matched} {
-        progress "$mode: $matched of [expr {2 * [llength $levels]}] IM3 products of the IF stage lie off the cube's phase, so B3 matches their magnitude"
-    }
+    lassign [rffit::playback_fit $levels] b3 each larger
+    progress "$mode: B3 matches the larger IM3 product of each level ([join $larger {, }])"
     record B3_$mode $b3
     foreach level $::backoffs value $each {
         record b3_${mode}_m$level $value

@@ -197,24 +197,22 @@ proc rffit::conjugate {phasor} {
 # Fit the IF stage's B3 from runs driven by the quad's own current, at one level or more
 # Each level is {inputs outputs}, each a list of four phasors: both tones, then the lower and upper IM3 products.
 # The transimpedance comes from the fundamentals and is taken as linear in frequency out to the IM3 products.
-# Its passage of the input's own IM3 current is taken off the output, and each residual is divided by what
-# (3/4)*B3 gives on the cube of the input tones: I1^2*conj(I2) at 2*f1 - f2 and I2^2*conj(I1) at 2*f2 - f1.
-# A residual within 45 degrees of the cube's phase gives its real part. One further off comes from a
-# nonlinearity with memory, which no static cube has, so B3 is then set to give the output's IM3 magnitude
-# on top of the passed IM3, with the passed IM3's sign. Where such a level's two products then disagree in
-# sign, both take the larger product's magnitude match. A value under a tenth of the passed IM3 moves the output's IM3 by under
-# 0.8 dB whatever its sign, so it is kept in the mean but takes no part in the sign checks.
-# Returns B3, the mean of every product's value, then the mean of each level, then how many products
-# were matched in magnitude.
+# Each product is divided by what (3/4)*B3 gives on the cube of the input tones, I1^2*conj(I2) at 2*f1 - f2
+# and I2^2*conj(I1) at 2*f2 - f1. The model has no memory, so its IM3 lies on the cube's phase: the real part
+# of the input's own IM3, passed by the stage, plus B3. B3 makes that as large as the stage's output IM3, for
+# the larger product of each level, since the transistors' IIP3 is taken from the larger product. The sign is
+# the output IM3's where it lies within 45 degrees of the cube's phase, else the passed IM3's. A value under a
+# tenth of the passed IM3 moves the output's IM3 by under 0.8 dB whatever its sign, so it is kept in the mean
+# but takes no part in the sign check across levels.
+# Returns B3, the mean of the levels' values, then each level's value, then each level's larger product.
 proc rffit::playback_fit {levels} {
     if {![llength $levels]} {
         error "playback_fit: needs one level or more"
     }
     set pi [expr {acos(-1)}]
-    set all {}
     set each {}
+    set larger {}
     set sign 0
-    set matched 0
     foreach level $levels {
         lassign $level inputs outputs
         if {[llength $inputs] != 4 || [llength $outputs] != 4} {
@@ -229,80 +227,47 @@ proc rffit::playback_fit {levels} {
         set far_gain [divide $far_out $far]
         set low_gain [combine [scale 2.0 $near_gain] -1.0 $far_gain]
         set high_gain [combine [scale 2.0 $far_gain] -1.0 $near_gain]
-        set level_values {}
-        set level_sizes {}
-        set level_totals {}
-        set level_floors {}
-        set level_matched 0
+
+        # Take the larger output product of the level
+        set best ""
         foreach name {lower upper} gain [list $low_gain $high_gain] input [list $low $high] \
             output [list $low_out $high_out] first [list $near $far] second [list $far $near] {
             set cube [scale 0.75 [multiply $gain [multiply [multiply $first $first] [conjugate $second]]]]
             set passed [divide [multiply $gain $input] $cube]
             set total [divide $output $cube]
-            set ratio [combine $total -1.0 $passed]
-
-            # What B3 must add to the passed IM3 to give the output's magnitude, with the passed IM3's sign
-            set cosine [expr {cos([angle $passed])}]
-            if {abs($cosine) < cos($pi / 4.0)} {
-                set size {}
-            } else {
-                set size [expr {($cosine < 0 ? -1.0 : 1.0) * ([magnitude $total] - [magnitude $passed])}]
-            }
-            lappend level_sizes $size
-            lappend level_totals [magnitude $total]
-            lappend level_floors [expr {0.1 * [magnitude $passed]}]
-
-            if {abs(cos([angle $ratio])) >= cos($pi / 4.0)} {
-                lappend level_values [lindex $ratio 0]
-            } else {
-                if {$size eq ""} {
-                    set degrees [expr {acos(abs($cosine)) * 180.0 / $pi}]
-                    error [format "playback_fit: the %s IM3 residual lies off the cube's phase, and the passed\
-                        IM3 %.0f degrees off it, so the sign of B3 is undecided" $name $degrees]
-                }
-                lappend level_values $size
-                incr level_matched
+            if {$best eq "" || [magnitude $total] > [magnitude [lindex $best 1]]} {
+                set best [list $name $total $passed]
             }
         }
+        lassign $best name total passed
 
-        # Products that disagree in sign, one of them off the cube's phase, come from a nonlinearity with
-        # memory that lifts one sideband and lowers the other. Match the larger product's magnitude, as the
-        # transistors' IIP3 is taken from the larger product.
-        lassign $level_values lower_value upper_value
-        lassign $level_floors lower_floor upper_floor
-        if {$lower_value * $upper_value < 0 && abs($lower_value) >= $lower_floor && abs($upper_value) >= $upper_floor} {
-            if {!$level_matched} {
-                error "playback_fit: the IM3 residuals have opposite signs"
-            }
-            lassign $level_totals lower_total upper_total
-            set larger [expr {$lower_total >= $upper_total ? 0 : 1}]
-            set size [lindex $level_sizes $larger]
-            if {$size eq ""} {
-                error "playback_fit: the IM3 residuals have opposite signs, and the sign of the passed IM3 is undecided"
-            }
-            set level_values [list $size $size]
-            set floor [lindex $level_floors $larger]
-            set level_floors [list $floor $floor]
-            set level_matched 2
+        # Match its magnitude on the cube's phase, with the output's sign or else the passed IM3's
+        set output_cosine [expr {cos([angle $total])}]
+        set passed_cosine [expr {cos([angle $passed])}]
+        if {abs($output_cosine) >= cos($pi / 4.0)} {
+            set direction [expr {$output_cosine < 0 ? -1.0 : 1.0}]
+        } elseif {abs($passed_cosine) >= cos($pi / 4.0)} {
+            set direction [expr {$passed_cosine < 0 ? -1.0 : 1.0}]
+        } else {
+            error [format "playback_fit: the %s product and its passed IM3 lie %.0f and %.0f degrees off the cube's\
+                phase, so the sign of B3 is undecided" $name [expr {acos(abs($output_cosine)) * 180.0 / $pi}] \
+                [expr {acos(abs($passed_cosine)) * 180.0 / $pi}]]
         }
-        incr matched $level_matched
-        foreach value $level_values floor $level_floors {
-            lappend all $value
-            if {abs($value) < $floor} {
-                continue
-            }
+        set value [expr {$direction * [magnitude $total] - [lindex $passed 0]}]
+        if {abs($value) >= 0.1 * [magnitude $passed]} {
             if {$sign && $value * $sign < 0} {
-                error "playback_fit: the IM3 residuals have opposite signs"
+                error "playback_fit: the levels give B3 opposite signs"
             }
             set sign [expr {$value < 0 ? -1 : 1}]
         }
-        lappend each [expr {([lindex $level_values 0] + [lindex $level_values 1]) / 2.0}]
+        lappend each $value
+        lappend larger $name
     }
     set sum 0.0
-    foreach value $all {
+    foreach value $each {
         set sum [expr {$sum + $value}]
     }
-    list [expr {$sum / [llength $all]}] $each $matched
+    list [expr {$sum / [llength $each]}] $each $larger
 }
 
 # Intercept in dBm from one level, as the model's testbench takes it

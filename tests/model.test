@@ -163,14 +163,20 @@ test complex-zero {a division by a zero phasor fails} -body {
 } -returnCodes error -result {divide: division by a zero phasor}
 
 # B3 from the IF stage under the quad's own current
-# Input: tones of 67 and 65 uA at 100 and 110 MHz, and the front end's own IM3 currents at 90 and 120 MHz,
-# twice the size of what the cube adds and well off its phase.
+# Input: tones of 67 and 65 uA at 100 and 110 MHz, and the front end's own IM3 currents at 90 and 120 MHz, at
+# the given phases (on the cube's phase and compressive by default, well off it for other tests).
 # Output: a static cube with a given B3 through a 500 ohm stage with a pole at 1.7 GHz, taken per frequency.
-proc playback_level {scale b3} {
-    set function [list {time} [string map [list S $scale B $b3] {
+set on_axis [list [expr {1.9 + acos(-1)}] [expr {-2.6 + acos(-1)}]]
+
+proc playback_level {scale b3 {phases {}}} {
+    if {![llength $phases]} {
+        set phases $::on_axis
+    }
+    lassign $phases lower upper
+    set function [list {time} [string map [list S $scale B $b3 P $lower Q $upper] {
         set omega [expr {2 * acos(-1) * 1e7}]
         set current [expr {S * (67e-6 * cos(10 * $omega * $time + 0.4) + 65e-6 * cos(11 * $omega * $time - 1.1)
-                                + 21e-9 * cos(9 * $omega * $time - 0.5) + 18e-9 * cos(12 * $omega * $time + 0.9))}]
+                                + 21e-9 * cos(9 * $omega * $time + P) + 18e-9 * cos(12 * $omega * $time + Q))}]
         list $current [expr {$current + B * $current ** 3}]
     }]]
     set times {}
@@ -193,6 +199,22 @@ proc playback_level {scale b3} {
     list $input_phasors $output_phasors
 }
 
+# Each product of a level in units of its cube: {passed output}
+proc normalised_products {level} {
+    lassign $level inputs outputs
+    lassign $inputs near far low high
+    lassign $outputs near_out far_out low_out high_out
+    set near_gain [rffit::divide $near_out $near]
+    set far_gain [rffit::divide $far_out $far]
+    set products {}
+    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
+        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] {
+        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
+        lappend products [list [rffit::divide [rffit::multiply $gain $input] $cube] [rffit::divide $output $cube]]
+    }
+    return $products
+}
+
 # Fit -35 and -30 dBm levels; give B3 against the truth within 0.1 dB, its sign, and each level's within 0.1 dB
 proc playback_check {b3} {
     set levels [list [playback_level 1.0 $b3] [playback_level [expr {10 ** 0.25}] $b3]]
@@ -204,64 +226,57 @@ proc playback_check {b3} {
     list $within [expr {$fitted < 0 ? "-" : "+"}]
 }
 
-test playback-compressive {a negative B3 with the front end's IM3 passing through comes back, with its sign} -body {
+test playback-compressive {with the front end's IM3 on the cube's phase, a negative B3 comes back with its sign} -body {
     playback_check -4.2e4
 } -result {1 -}
 
-test playback-expansive {a positive B3 comes back, with its sign} -body {
+test playback-expansive {a positive B3 comes back with its sign, also where it turns the output IM3 over} -body {
     playback_check 4.2e4
 } -result {1 +}
 
-# Turn each IM3 residual of a level by a given angle about the passed IM3, as a nonlinearity with memory does
-proc turned_level {b3 degrees {front 1.0}} {
-    lassign [playback_level 1.0 $b3] inputs outputs
-    lassign $inputs near far low high
-    lassign $outputs near_out far_out low_out high_out
-    set near_gain [rffit::divide $near_out $near]
-    set far_gain [rffit::divide $far_out $far]
-    set radians [expr {$degrees * acos(-1) / 180.0}]
-    set rotation [list [expr {cos($radians)}] [expr {sin($radians)}]]
-    set turned {}
-    set products {}
-    foreach output [list $low_out $high_out] input [list $low $high] \
-        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] {
-        set passed [rffit::multiply $gain $input]
-        set residual [rffit::combine $output -1 $passed]
-        lappend turned [rffit::combine [rffit::scale $front $passed] 1 [rffit::multiply $rotation $residual]]
-        lappend products [list $passed $residual]
+test playback-off-phase {with the front end's IM3 off the cube's phase, the real part of the passed IM3 plus B3 gives the larger output product's magnitude} -body {
+    set level [playback_level 1.0 -4.2e4 {-0.5 0.9}]
+    lassign [rffit::playback_fit [list $level]] fitted each larger
+    set magnitudes {}
+    set models {}
+    foreach product [normalised_products $level] {
+        lassign $product passed output
+        lappend magnitudes [rffit::magnitude $output]
+        lappend models [expr {abs([lindex $passed 0] + $fitted)}]
     }
-    list [list $inputs [list $near_out $far_out {*}$turned]] $products
+    set index [expr {[lindex $magnitudes 0] >= [lindex $magnitudes 1] ? 0 : 1}]
+    list $larger [expr {abs($index - ($larger eq "upper" ? 1 : 0))}] \
+        [expr {abs(20 * log10([lindex $models $index] / [lindex $magnitudes $index])) < 0.01}] \
+        [expr {$fitted < 0 ? "-" : "+"}]
+} -result {lower 0 1 -}
+
+# Scale one output product of a level, as a nonlinearity with memory that lifts one sideband does
+proc lifted_level {index factor} {
+    lassign [playback_level 1.0 -4.2e4] inputs outputs
+    set position [expr {2 + $index}]
+    list $inputs [lreplace $outputs $position $position [rffit::scale $factor [lindex $outputs $position]]]
 }
 
-test playback-quadrature {a residual in quadrature with the cube is matched in magnitude, with the passed IM3's sign} -body {
-    lassign [turned_level -4.2e4 90] level
-    lassign [rffit::playback_fit [list $level]] fitted each matched
-    lassign $level inputs outputs
-    lassign $inputs near far low high
-    lassign $outputs near_out far_out low_out high_out
-    set near_gain [rffit::divide $near_out $near]
-    set far_gain [rffit::divide $far_out $far]
+test playback-larger-lower {the lifted lower product is the larger and sets B3} -body {
+    set level [lifted_level 0 1.5]
+    lassign [rffit::playback_fit [list $level]] fitted each larger
+    lassign [lindex [normalised_products $level] 0] passed output
+    list $larger [expr {abs(abs([lindex $passed 0] + $fitted) / [rffit::magnitude $output] - 1) < 1e-9}]
+} -result {lower 1}
 
-    # Each product: the passed IM3 and what the fitted B3 adds must give the output's magnitude
-    set errors {}
-    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
-        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] {
-        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
-        set passed [rffit::divide [rffit::multiply $gain $input] $cube]
-        set sign [expr {[lindex $passed 0] < 0 ? -1.0 : 1.0}]
-        set model [expr {$sign * [rffit::magnitude $passed] + [lindex $each 0]}]
-        lappend errors [expr {abs(20 * log10(abs($model) / [rffit::magnitude [rffit::divide $output $cube]])) < 0.5}]
-    }
-    list $matched [expr {$fitted < 0 ? "-" : "+"}] $errors
-} -result {2 - {1 1}}
+test playback-larger-upper {the lifted upper product is the larger and sets B3} -body {
+    set level [lifted_level 1 1.5]
+    lassign [rffit::playback_fit [list $level]] fitted each larger
+    lassign [lindex [normalised_products $level] 1] passed output
+    list $larger [expr {abs(abs([lindex $passed 0] + $fitted) / [rffit::magnitude $output] - 1) < 1e-9}]
+} -result {upper 1}
 
-test playback-in-phase {a residual within 45 degrees of the cube keeps the real-part fit} -body {
-    lassign [turned_level -4.2e4 30] level
-    lassign [rffit::playback_fit [list $level]] fitted each matched
-    list $matched [expr {abs(20 * log10($fitted / (-4.2e4 * cos(acos(-1) / 6)))) < 0.1}]
-} -result {0 1}
+test playback-output-sign {an output IM3 in phase with the cube sets the sign, the passed IM3's being opposite} -body {
+    lassign [rffit::playback_fit [list [playback_level 1.0 2e5]]] fitted
+    expr {abs(20 * log10($fitted / 2e5)) < 0.1}
+} -result 1
 
-test playback-undecided {a residual and a passed IM3 both in quadrature with the cube fail} -body {
+test playback-undecided {an output IM3 and a passed IM3 both in quadrature with the cube fail} -body {
     lassign [playback_level 1.0 -4.2e4] inputs outputs
     lassign $inputs near far
     lassign $outputs near_out far_out
@@ -276,80 +291,9 @@ test playback-undecided {a residual and a passed IM3 both in quadrature with the
         lappend products [rffit::multiply $gain [rffit::scale 5e4 $cube]]
     }
     rffit::playback_fit [list [list [list $near $far {*}$passed] [list $near_out $far_out {*}$products]]]
-} -returnCodes error -result {playback_fit: the lower IM3 residual lies off the cube's phase, and the passed IM3 90 degrees off it, so the sign of B3 is undecided}
+} -returnCodes error -result {playback_fit: the lower product and its passed IM3 lie 90 and 90 degrees off the cube's phase, so the sign of B3 is undecided}
 
-test playback-asymmetric {one sideband lifted off the cube's phase and the other lowered in phase take the larger one's magnitude match} -body {
-    lassign [playback_level 1.0 -4.2e4] inputs outputs
-    lassign $inputs near far low high
-    lassign $outputs near_out far_out low_out high_out
-    set near_gain [rffit::divide $near_out $near]
-    set far_gain [rffit::divide $far_out $far]
-    set turn [list [expr {cos(acos(-1) * 100.0 / 180.0)}] [expr {sin(acos(-1) * 100.0 / 180.0)}]]
-    set products {}
-    set matches {}
-    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
-        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] \
-        factor {2.0 -0.5} {
-        set passed [rffit::multiply $gain $input]
-        set residual [rffit::combine $output -1 $passed]
-        if {$factor > 0} {
-            set product [rffit::combine $passed 1 [rffit::scale $factor [rffit::multiply $turn $residual]]]
-        } else {
-            set product [rffit::combine $passed 1 [rffit::scale $factor $residual]]
-        }
-        lappend products $product
-
-        # Magnitude match of this product, in units of its cube
-        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
-        set normal [rffit::divide $passed $cube]
-        set sign [expr {[lindex $normal 0] < 0 ? -1.0 : 1.0}]
-        lappend matches [expr {$sign * ([rffit::magnitude [rffit::divide $product $cube]] - [rffit::magnitude $normal])}]
-    }
-
-    # The lifted lower sideband is the larger, so its match must come back for the level
-    lassign [rffit::playback_fit [list [list $inputs [list $near_out $far_out {*}$products]]]] fitted each matched
-    set expected [lindex $matches 0]
-    list $matched [expr {abs($fitted - $expected) < 1e-6 * abs($expected)}] [expr {$fitted == [lindex $each 0]}] \
-        [expr {[lindex $matches 0] * [lindex $matches 1] < 0}]
-} -result {2 1 1 1}
-
-test playback-asymmetric-upper {the same with the upper sideband lifted takes the upper one's match} -body {
-    lassign [playback_level 1.0 -4.2e4] inputs outputs
-    lassign $inputs near far low high
-    lassign $outputs near_out far_out low_out high_out
-    set near_gain [rffit::divide $near_out $near]
-    set far_gain [rffit::divide $far_out $far]
-    set turn [list [expr {cos(acos(-1) * 100.0 / 180.0)}] [expr {sin(acos(-1) * 100.0 / 180.0)}]]
-    set products {}
-    set matches {}
-    foreach output [list $low_out $high_out] input [list $low $high] first [list $near $far] second [list $far $near] \
-        gain [list [rffit::combine [rffit::scale 2 $near_gain] -1 $far_gain] [rffit::combine [rffit::scale 2 $far_gain] -1 $near_gain]] \
-        factor {-0.5 2.0} {
-        set passed [rffit::multiply $gain $input]
-        set residual [rffit::combine $output -1 $passed]
-        if {$factor > 0} {
-            set product [rffit::combine $passed 1 [rffit::scale $factor [rffit::multiply $turn $residual]]]
-        } else {
-            set product [rffit::combine $passed 1 [rffit::scale $factor $residual]]
-        }
-        lappend products $product
-        set cube [rffit::scale 0.75 [rffit::multiply $gain [rffit::multiply [rffit::multiply $first $first] [rffit::conjugate $second]]]]
-        set normal [rffit::divide $passed $cube]
-        set sign [expr {[lindex $normal 0] < 0 ? -1.0 : 1.0}]
-        lappend matches [expr {$sign * ([rffit::magnitude [rffit::divide $product $cube]] - [rffit::magnitude $normal])}]
-    }
-    lassign [rffit::playback_fit [list [list $inputs [list $near_out $far_out {*}$products]]]] fitted each matched
-    set expected [lindex $matches 1]
-    list $matched [expr {abs($fitted - $expected) < 1e-6 * abs($expected)}]
-} -result {2 1}
-
-test playback-opposite {residuals of opposite signs fail} -body {
-    lassign [playback_level 1.0 -4.2e4] inputs outputs
-    lassign [playback_level 1.0 4.2e4] - flipped
-    rffit::playback_fit [list [list $inputs [lreplace $outputs 3 3 [lindex $flipped 3]]]]
-} -returnCodes error -result {playback_fit: the IM3 residuals have opposite signs}
-
-test playback-small-signs {values under a tenth of the passed IM3 take no part in the sign checks, in both orders} -body {
+test playback-small-signs {values under a tenth of the passed IM3 take no part in the sign check, in both orders} -body {
     set first [playback_level 1.0 3e3]
     set second [playback_level [expr {10 ** 0.25}] -3e3]
     lassign [rffit::playback_fit [list $first $second]] forward
@@ -357,9 +301,9 @@ test playback-small-signs {values under a tenth of the passed IM3 take no part i
     list [expr {abs($forward) < 300}] [expr {abs($backward) < 300}]
 } -result {1 1}
 
-test playback-large-signs {values of opposite signs above a tenth of the passed IM3 at two levels fail} -body {
-    rffit::playback_fit [list [playback_level 1.0 2e4] [playback_level [expr {10 ** 0.25}] -2e4]]
-} -returnCodes error -result {playback_fit: the IM3 residuals have opposite signs}
+test playback-large-signs {levels that give B3 opposite signs above a tenth of the passed IM3 fail} -body {
+    rffit::playback_fit [list [playback_level 1.0 -2e4] [playback_level [expr {10 ** 0.25}] 2e5]]
+} -returnCodes error -result {playback_fit: the levels give B3 opposite signs}
 
 test playback-no-tone {a level with no input tone fails} -body {
     lassign [playback_level 1.0 -4.2e4] inputs outputs
@@ -370,6 +314,10 @@ test playback-short {a level with a phasor missing fails} -body {
     lassign [playback_level 1.0 -4.2e4] inputs outputs
     rffit::playback_fit [list [list [lrange $inputs 0 2] $outputs]]
 } -returnCodes error -result {playback_fit: a level needs four input and four output phasors}
+
+test playback-empty {no level fails} -body {
+    rffit::playback_fit {}
+} -returnCodes error -result {playback_fit: needs one level or more}
 
 # Switching factor
 test klo-square {an ideal square-wave commutation gives 1.00} -body {
