@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 44da848, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics. A review of the plan for the IF loop, overload, whole core and I/Q pair added R18 to R27, of which R24, R26 and R27 belong to the blocks not built yet. The figures of R18 to R25 come from ``signoff sim signoff/micromixer.toml BENCH --corner CORNER --samples 0`` of each bench at typ, slow_cold and fast_hot at commit ba5b5a5, on the same views.
+The plan was reviewed before the first circuit by hand calculation against the specification and the locked rows. A second review added cases S1 and S2, a review of the corner, layout and model plan added R10 to R14, and simulations of the first circuit added R15 and R16. Each case below is closed in the circuit, its layout or its bench, or is open with the part that will close it. Unless another run is named, figures come from ``.ci/run`` (which runs ``make test``) on a clean clone of commit 44da848, with rf_stage and quad simulated from their extracted layouts (capacitance only) and bias, lo_buffer and if_tia from their schematics. A review of the plan for the IF loop, overload, whole core and I/Q pair added R18 to R27, of which R24, R26 and R27 belong to the blocks not built yet, and a review of the current-fed IF stage added R28 to R33, whose figures come from ``make signoff`` on commit 13c3623 unless another run is named. The figures of R18 to R25 come from ``signoff sim signoff/micromixer.toml BENCH --corner CORNER --samples 0`` of each bench at typ, slow_cold and fast_hot at commit ba5b5a5, on the same views.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,37 @@ The plan was reviewed before the first circuit by hand calculation against the s
      - major
      - The bias block has a start-up path (R4, M7, M8, R5 and M9) that feeds the IREF diode and holds VB1 up while IREF is absent, and turns off once NB rises, at a cost of 4.6 uA. The npn clamps at X hold Q5 and Q6 as well.
      - power-up bench, own row powerup_vce_max at both supply ends at every corner
+
+   * - R28
+     - X carried the IF stage's one dominant pole. The loop gain at 1 MHz was 5.30 to 8.64 in high gain with 95 to 98 deg of margin, the high-gain droop at 500 MHz was -0.46 to -0.73 dB against the plan's 0.5 dB, and at the crossings the droop was -0.96 dB at ss_hot_low and the high-gain loop gain 4.68 at ss_res_bcs_hot, with no crossings row on either.
+     - major
+     - MLH is 100 um on a gate 0.6 V under VG in place of 400 um, the capacitor across RF is gone and 1 pF from each Y to VDD puts the second pole at about 15 times the first (The X node), MLP is 1000/0.5 um and the input pair has a third device a side for the loop gain at ss_res_bcs_hot. The droop is +0.06, +0.28 and -0.22 dB at typ, slow_cold and fast_hot, the gain at IF 1.5 GHz is 7.60 dB under that at 50 MHz at typ, and the high-gain loop gain is 7.59, 9.39 and 5.84. With 50 fF more on each X the droop was -0.25 dB at fast_hot and -0.39 dB at ss_hot_low (scratch runs on commit 18fe2f0, The X node). At the eight crossings (``make crossings`` on commit 13c3623, doc/crossings.md) every row is met. The droop is -0.45 dB at worst and the high-gain loop gain 5.17 at least, both at ss_res_bcs_hot, which now droops more than ss_hot_low (-0.33 dB). The 50 fF check was not run at ss_res_bcs_hot, where it would leave almost no margin, so drawing if_tia must keep its added X wiring under that.
+     - conversion bench, own rows if_droop_hg (every corner and the eight crossings) and if_reject_hg (typ); loop bench, own rows loop_gain_hg and loop_gain_lg at every corner and crossing, and |T| at 100 and 500 MHz printed; The X node, below
+   * - R29
+     - The quad's Vbc row took its largest value only from 10 to 20 ns and from 30 to 45 ns, and over the whole record it reached 0.709 V at slow_cold and -20 C at a tone's onset.
+     - major
+     - The headroom and overload benches run the LO alone for 10 ns, then the tone, and take every figure over the whole record from the onset through both GAIN edges. The mend is at the cause, X's common-mode dip at the onset (doc/failures.md, "Quad Vbc at a tone's onset and after the GAIN edge"): MLH limits at about 2 mA on its lower gate, 0.4 pF from each X to PG moves the sources with the mean of X at once, and the common-mode amplifier runs at 80 uA. The largest Vbc is 0.483, 0.486 and 0.480 V, and Q1's least Vce 0.342 V at slow_cold.
+     - headroom bench, own rows quad_vbc and vce_q1_min; overload bench, own row vce_max_0dbm
+   * - R30
+     - The power-up settle rows counted from the end of a 1 us IREF ramp that the circuit had followed, so they read 0 and 0.031 us and could not fail.
+     - major
+     - A bench of its own (powerup_step) steps IREF from 0 to 50 uA in 10 ns, 1 us after VDD has settled, and the rows count from the step: 0.149, 0.159 and 0.140 us for the supply current and 0.099, 0.117 and 0.083 us for the IF common mode. The power-up bench keeps the VDD ramp for the Vce row.
+     - power-up step bench, own rows powerup_supply_settle and powerup_if_common_settle; tcltest cases of scripts/settle.tcl
+   * - R31
+     - The IF offset sat at 3.0 sigma of its limit (8.25 mV over 300 samples at typ).
+     - major
+     - A ranking by mismatch group put the quad first, the followers and the X sources next (The IF offset, below). Each follower is three Nx=2 instances and each quad device two Nx=1 units. The ranking deck gives 6.04 mV, and doc/mismatch.md gives the 300 samples at typ and 100 at fast_hot of the present circuit with each limit's distance in sigma.
+     - ``make mismatch``, doc/mismatch.md; conversion bench, own rows if_offset and lo_leak over 8 samples
+   * - R32
+     - The delivered model package was of the previous circuit.
+     - major
+     - ``make datasheet`` copies the package from the sign-off's model bench at typ and redraws the plots, and a tcltest case after the sign-off in ``make test`` fails when the committed package differs from the run's typical parameters by more than 1 % or 0.05 dB in a noise figure. The package and plots come from the run of commit 13c3623.
+     - tests/signoff/package.test (``make params``)
+   * - R33
+     - CI took 29 minutes, and benches/vce.inc left out the four clamps.
+     - minor
+     - vce.inc probes the clamps. The compression bench is two benches, one a mode, and the model fault runs on a low-gain model bench of its own, so that the long decks run side by side. ``make signoff`` on commit 13c3623 takes 23 min 15 s (154 min of CPU on 8 cores), so CI takes about 26 min and stays over the 25 minute target. The CPU time alone sets 19 min for the sign-off, and the model bench at three corners takes most of it.
+     - CI wall time on a clean clone; vce.inc
 
 The X node
 ----------
@@ -288,9 +319,9 @@ The 300-sample run of commit e236730 gave an IF offset of 8.25 mV sigma. To rank
 
 The first column is the circuit of commit 18fe2f0 less the low-gain switch MVS, with each follower one Nx=6 device. The second is commit 83462bd, in which each follower is three Nx=2 instances. The third is commit 6971c2b, in which each quad device is two Nx=2 units. The quad and every device were run again on commit cdd6a55, which holds the circuit of commit 83462bd, and gave the same 5.03 and 7.83 mV. For those runs and the third column the deck was cut from the sample deck of ``signoff sim signoff/micromixer.toml conversion --corner typ --samples 2`` on the same commit, so that the extracted quad is the one drawn there. The kit draws each npn13G2 instance's area with a 10 % sigma whatever its Nx, so n instances cut a device's share by the square root of n. The RF stage adds nothing, because the quad takes half of each tail's DC to each X.
 
-The quad was the largest contributor, so each of QA to QD is now two identical Nx=2 units in parallel (QA1 and QA2, and so on). The square root of two predicts 3.6 mV for the quad. The deck gives 2.92 mV, 18 % under that, or about 1.4 times the 13 % standard error of a 30-seed sigma. The whole circuit comes to 6.04 mV, about the 6 mV goal. The sources come next. For a given length their mismatch current does not depend on their width, since the offset is ΔVth times gm, so only a longer channel helps: at 1000/0.7 um it would fall by about 30 %, but the larger gates slowed the common-mode loop and the quad's Vbc reached 0.501 V at slow_cold (doc/failures.md). The pair already has three devices a side.
+The quad was the largest contributor, so each of QA to QD is now two identical units in parallel (QA1 and QA2, and so on). The square root of two predicts 3.6 mV for the quad. With Nx=2 units (commit 6971c2b) the deck gives 2.92 mV, 18 % under that, or about 1.4 times the 13 % standard error of a 30-seed sigma. The whole circuit comes to 6.04 mV, about the 6 mV goal. The sources come next. For a given length their mismatch current does not depend on their width, since the offset is ΔVth times gm, so only a longer channel helps: at 1000/0.7 um it would fall by about 30 %, but the larger gates slowed the common-mode loop and the quad's Vbc reached 0.501 V at slow_cold (doc/failures.md). The pair already has three devices a side.
 
-Two units of Nx=1, which keep the old emitter area, were compared with two of Nx=2 on the schematic at typ. The runs used commit cdd6a55 with scratch quad netlists and scratch copies of the configurations that simulate the quad's schematic in place of its layout (``signoff sim`` of the switching, conversion and noise benches, the noise bench as changed in commit 6971c2b). Nx=2 units switch better, so they were kept.
+Two units of Nx=1, which keep the old emitter area, were compared with two of Nx=2 on the schematic at typ. The runs used commit cdd6a55 with scratch quad netlists and scratch copies of the configurations that simulate the quad's schematic in place of its layout (``signoff sim`` of the switching, conversion and noise benches, the noise bench as changed in commit 6971c2b). Nx=2 units switch slightly better and were drawn first, but on the extracted layout the model bench's low-gain IIP3 on transistors fell to 0.17 dBm at slow_cold, against 1.24 dBm with Nx=1 units (doc/failures.md, "Quad units of Nx=2 loaded the tails"), so the units are Nx=1. The ranking deck was not rerun with them. The kit draws each instance's area alike whatever its Nx, so their share should match that of the Nx=2 units, and the 300-sample run below is of the Nx=1 units.
 
 .. list-table:: Quad unit choice, typ, schematic
    :header-rows: 1
@@ -316,9 +347,9 @@ Two units of Nx=1, which keep the old emitter area, were compared with two of Nx
      - 4.192
      - 10.674
 
-The layout places the eight units in a common-centroid core of two columns by four rows, A B, C D, C D and A B from the top, inside a ring of 16 dummies (31.5 x 38.2 um). Column 1 holds every QBP base and column 2 every QBN base, each on one trunk. The two A-B rows join TAILP and the two C-D rows TAILN. In each column the outer units rise on one Metal3 riser and the inner units on another, and two Metal4 tracks between the inner rows join each outer riser to the other column's inner riser, so XP and XN have equal lengths and cross symmetrically. DRC and LVS are clean (``signoff run signoff/quad.toml --only drc,lvs,pex``, commit 6971c2b). The planted layout fault crosses the inner risers (QC on XP, QD on XN) and fails LVS of the quad.
+The layout places the eight units in a common-centroid core of two columns by four rows, A B, C D, C D and A B from the top, with a row of two dummies above and below (12.5 x 38.2 um). Every unit then has a device above and below it and a free outer side. The first layout had a ring of 16 dummies, but each dummy is a device in the extraction, and with them the quad was half of the whole mixer's 48 npn13G2 devices. Column 1 holds every QBP base and column 2 every QBN base, each on one trunk. The two A-B rows join TAILP and the two C-D rows TAILN. In each column the outer units rise on one Metal3 riser and the inner units on another, and two Metal4 tracks between the inner rows join each outer riser to the other column's inner riser, so XP and XN have equal lengths and cross symmetrically. DRC and LVS are clean (``signoff extract signoff/quad.toml quad``, commit 13c3623). The planted layout fault crosses the inner risers (QC on XP, QD on XN) and fails LVS of the quad.
 
-The larger quad loads X and the LO. An AC run at 100 MHz of the conversion bench's typ deck, LO and RF at rest, Y held, with each pin pair of the quad driven differentially through a 0 V source, gives the quad's extracted capacitance per pin below (commits cdd6a55 and 6971c2b). The added 14 fF is 1 % of the 1.42 pF at X (The X node). At typ the high-gain gain at IF 1.5 GHz falls by 0.1 dB (conversion bench, both commits) and the high-gain loop gain at 1 MHz is 7.53 against the 7.60 of the loop table above. The switching factor rises slightly, which shows that the LO followers drive the larger base load.
+The capacitance table and the rows below are of the Nx=2 units with the ring of dummies (commit 6971c2b) and were not rerun for the present quad. Its rows at every corner are in the README's results, from ``make signoff`` on commit 13c3623. The larger quad loads X and the LO. An AC run at 100 MHz of the conversion bench's typ deck, LO and RF at rest, Y held, with each pin pair of the quad driven differentially through a 0 V source, gives the quad's extracted capacitance per pin below (commits cdd6a55 and 6971c2b). The added 14 fF is 1 % of the 1.42 pF at X (The X node). At typ the high-gain gain at IF 1.5 GHz falls by 0.1 dB (conversion bench, both commits) and the high-gain loop gain at 1 MHz is 7.53 against the 7.60 of the loop table above. The switching factor rises slightly, which shows that the LO followers drive the larger base load.
 
 .. list-table:: Quad's extracted capacitance per pin, typ
    :header-rows: 1
@@ -440,6 +471,10 @@ The IF stage's tail is 3.2 mA with RL2 at 156 ohm, so the pair covers the IF cur
 Low gain switches R_FL alone, with no shunt across X. Each feedback branch has an hv pMOS in series whose gate sits on a replica voltage, so that the branch current saturates at 0.9 mA in low gain, and the output compresses in place of folding back (case R16). The high-gain branch's gate sits 0.6 V lower in high gain, where it limits at about 2 mA, above a -10 dBm tone's IF current, and on the replica voltage in low gain. The switch gates keep their 6.4 kohm slowing resistors. The specification's two switched feedback resistors are unchanged, at 475 ohm plus the limit's channel in high gain and 75 ohm plus the switch and limit in low gain.
 
 The high-gain feedback has no capacitor across it, and 1 pF from each Y to VDD sets the loop's second pole for a flat passband (The X node). The kit draws every npn13G2's area with a 10 % sigma whatever its size, so the mirror that sets the two tails mismatched by 22 % in one sample of the first circuit, and the quad turns that difference into LO at IF. The 1.4 pF at X and the 1 pF at Y take that LO current down before it reaches the output.
+
+Each quad device is two Nx=1 units, and each IF follower three Nx=2 instances, because the kit draws every npn13G2 instance's area with a 10 % sigma whatever its Nx, so only more instances cut the IF offset (R31). The quad's array has a row of dummies above and below in place of a ring, since every dummy is simulated as a device.
+
+The model's B3 makes the model's largest IM3 product as large as the IF stage's on the quad's own current, and an expansive IF stage goes on at its highest gain beyond I_TURN, because the present low-gain stage is expansive at typ and slow_cold (doc/failures.md).
 
 The RF node's estimated wire load is gone from rf_stage, and the tail loads in mixer.spice are 2 fF, because the extraction holds each cell's own wiring and the quad sits on the RF stage's top edge, tail stub on tail stub.
 

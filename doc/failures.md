@@ -167,7 +167,19 @@ The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), agains
 
 ## Model bench stops on the low-gain playback
 
-On the present IF stage the model bench stopped at typ (`signoff sim signoff/micromixer.toml model --corner typ --samples 0`, commit 83462bd): in the low-gain playback at -30 dBm the two IM3 residuals had opposite signs, so the fit gave B3 no sign and no model row was measured. On the circuit of commit 24f252d the same bench met every model row. Removing the capacitor across RF and putting 1 pF on each Y (commit 18fe2f0) took the low-gain B3 close to zero, and the two residuals, -800 and +200, lay under a hundredth of the passed IM3 (about 6e4). Their signs carry no information, since a residual under a tenth of the passed IM3 moves the output's IM3 by under 0.8 dB either way. The fit now keeps such a value in the mean but leaves it out of every sign check (two tcltest cases in tests/model.test). The same command then meets every model row at typ, with a model low-gain IIP3 of 1.70 dBm against 1.19 dBm on transistors (commit cdd6a55 with the fit mended).
+On the present IF stage the model bench stopped at typ (`signoff sim signoff/micromixer.toml model --corner typ --samples 0`, commit 83462bd): in the low-gain playback at -30 dBm the two IM3 residuals had opposite signs, so the fit gave B3 no sign and no model row was measured. On the circuit of commit 24f252d the same bench met every model row. The fit's sign checks were first relaxed for residuals under a tenth of the passed IM3 (commit bfdec6f), but the run that seemed to confirm it used netlists that `make netlist` had not rebuilt since the merge, so it simulated the earlier IF stage. Run on the present netlists, the bench stopped no more, but two model rows missed (the next two notes), and the fit was replaced.
+
+## Model low-gain compression with an expansive IF stage
+
+With the present IF stage the low-gain B3 is positive at typ and slow_cold, and the model's compression at -4 dBm stood 1.51 dB (typ) and 1.17 dB (slow_cold) beyond the transistors', against 1 dB (`signoff sim signoff/micromixer.toml model --corner C --samples 0`, commit c412336 with the quad at Nx=1). The model held an expansive IF stage's current at I_TURN, the point of highest gain, about 1.2 mA, so its output stopped at R_T·I_TURN, 161 mV at typ, under V_CLIP (189 mV). The stage's output still rises beyond that point. The model now carries the IF stage on at the turn's gain up to the clip. Its testbench on the same parameters then gives errors of -0.50 and -0.56 dB. The front end still holds its value beyond its own turn, but it is compressive at every corner. With the fit of the next note the low-gain B3 is negative at every corner, so the present parameters do not use this branch.
+
+## Model low-gain IIP3 above the transistors' at slow_cold
+
+The same runs gave a model low-gain IIP3 1.70 dB above the transistors' at slow_cold (2.94 against 1.24 dBm), against at most 1 dB. The figure was 1.74 dB with the quad of commit cdd6a55 and 1.70 dB with the quad's dummy row layout, so the quad is not its cause. A scratch script on the run's playback data showed the cause. The front end's own IM3 lies 32 deg off the cube's phase. The IF stage's residual lay 37 deg off the cube on the lower product and on it on the upper, so the real-part fit gave B3 = +2.8e4. The model has no memory, so it added that B3 to the real part of the front end's IM3 and lowered the IM3 by 6 dB, while the transistors' larger product (the lower) lay only 0.5 dB under the passed IM3. The fit now takes, at each level, the larger output product and sets B3 so that the model's IM3, the real part of the passed IM3 plus B3, has that product's magnitude (tcltest cases in tests/model.test). The model's testbench on the refitted parameters gave IIP3 errors of -0.53, -0.69 and -0.36 dB at typ, slow_cold and fast_hot, so the model now lies under the transistors, and the compression errors stay within 0.65 dB.
+
+## Quad units of Nx=2 loaded the tails
+
+Splitting each quad device into two Nx=2 units for the offset (commit 6971c2b) left every row of its checks met, but the model bench's low-gain IIP3 on transistors fell to 0.17 dBm at slow_cold, against 1.24 dBm with two Nx=1 units, which have the emitter area of the old single Nx=2 device. The units are now Nx=1. The ring of 16 dummies also made the quad 24 of the 48 npn13G2 devices that every whole-mixer deck simulates, and `make signoff` took 24 min 46 s. Every dummy is a device in the extraction. The dummies are now one row above and one below the core, four in all, so that every unit has a device above and below it and a free outer side, and the quad's extraction holds 12 devices.
 
 ## Model testbench under Verilator
 
