@@ -146,7 +146,7 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R28
      - X carried the IF stage's one dominant pole. The loop gain at 1 MHz was 5.30 to 8.64 in high gain with 95 to 98 deg of margin, the high-gain droop at 500 MHz was -0.46 to -0.73 dB against the plan's 0.5 dB, and at the crossings the droop was -0.96 dB at ss_hot_low and the high-gain loop gain 4.68 at ss_res_bcs_hot, with no crossings row on either.
      - major
-     - MLH is 100 um on a gate 0.6 V under VG in place of 400 um, the capacitor across RF is gone and 1 pF from each Y to VDD puts the second pole at about 15 times the first (The X node), MLP is 1000/0.5 um and the input pair has a third device a side for the loop gain at ss_res_bcs_hot. The droop is +0.06, +0.28 and -0.22 dB at typ, slow_cold and fast_hot, the gain at IF 1.5 GHz is 7.60 dB under that at 50 MHz at typ, and the high-gain loop gain is 7.59, 9.39 and 5.84. With 50 fF more on each X the droop was -0.25 dB at fast_hot and -0.39 dB at ss_hot_low (scratch runs on commit 18fe2f0, The X node). At the eight crossings (``make crossings`` on commit 13c3623, doc/crossings.md) every row is met. The droop is -0.45 dB at worst and the high-gain loop gain 5.17 at least, both at ss_res_bcs_hot, which now droops more than ss_hot_low (-0.33 dB). The 50 fF check was not run at ss_res_bcs_hot, where it would leave almost no margin, so drawing if_tia must keep its added X wiring under that.
+     - MLH is 100 um on a gate 0.6 V under VG in place of 400 um, the capacitor across RF is gone and 1 pF from each Y to VDD puts the second pole at about 15 times the first (The X node), MLP is 1000/0.5 um and the input pair has a third device a side for the loop gain at ss_res_bcs_hot. The droop is +0.06, +0.28 and -0.22 dB at typ, slow_cold and fast_hot, the gain at IF 1.5 GHz is 7.60 dB under that at 50 MHz at typ, and the high-gain loop gain is 7.59, 9.39 and 5.84. At the eight crossings (``make crossings`` on commit 13c3623, doc/crossings.md) every row is met. The droop is -0.45 dB at worst and the high-gain loop gain 5.17 at least, both at ss_res_bcs_hot, which now droops more than ss_hot_low (-0.33 dB). With 50 fF more on each X the droop is -0.25 dB at fast_hot, -0.39 dB at ss_hot_low and -0.49 dB at ss_res_bcs_hot (The X node), so drawing if_tia must keep its added X wiring at 50 fF or less.
      - conversion bench, own rows if_droop_hg (every corner and the eight crossings) and if_reject_hg (typ); loop bench, own rows loop_gain_hg and loop_gain_lg at every corner and crossing, and |T| at 100 and 500 MHz printed; The X node, below
    * - R29
      - The quad's Vbc row took its largest value only from 10 to 20 ns and from 30 to 45 ns, and over the whole record it reached 0.709 V at slow_cold and -20 C at a tone's onset.
@@ -161,7 +161,7 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R31
      - The IF offset sat at 3.0 sigma of its limit (8.25 mV over 300 samples at typ).
      - major
-     - A ranking by mismatch group put the quad first, the followers and the X sources next (The IF offset, below). Each follower is three Nx=2 instances and each quad device two Nx=1 units. The ranking deck gives 6.04 mV, and doc/mismatch.md gives the 300 samples at typ and 100 at fast_hot of the present circuit with each limit's distance in sigma.
+     - A ranking by mismatch group put the quad first, the followers and the X sources next (The IF offset, below). Each follower is three Nx=2 instances and each quad device two Nx=1 units. The ranking deck gives 6.04 mV. ``make mismatch`` on commit 17540ac gives 7.15 mV sigma over 300 samples at typ, -19.7 mV at worst, so the limit lies 3.5 sigma away, and the 6 mV goal is not reached after three recorded attempts (doc/failures.md). At fast_hot 13 of 100 samples stop in the operating point, so the hot rows have no figure and doc/mismatch.md was not rewritten (doc/failures.md, signoff/pending).
      - ``make mismatch``, doc/mismatch.md; conversion bench, own rows if_offset and lo_leak over 8 samples
    * - R32
      - The delivered model package was of the previous circuit.
@@ -278,7 +278,7 @@ The noise table refers each IF-stage device's output noise to the differential c
 
 The sources carry most of the noise, and at twice the width their gm, and so their noise current, is 11 % higher. The noise figure is 10.26 to 11.16 dB over the corners against 9.89 to 10.81 dB before.
 
-The droop row was checked with 50 fF more on each X, the wiring that drawing if_tia is expected to add: a scratch copy of mixer.spice with xxp and xxn at 80 fF, run through scratch copies of the configurations outside the tree. At fast_hot the high-gain gain at 500 MHz is 0.25 dB under its 50 MHz value (0.22 dB without the extra load), and at the crossing ss_hot_low 0.39 dB (0.33 dB without it), against the 0.5 dB limit.
+The droop row was checked with 50 fF more on each X, the wiring that drawing if_tia is expected to add: a scratch copy of the tree at commit 17540ac with xxp and xxn in mixer.spice at 80 fF, run by ``signoff sim`` of the conversion bench from signoff/micromixer.toml and crossings/crossings.toml. At fast_hot the high-gain gain at 500 MHz is 0.25 dB under its 50 MHz value (0.22 dB without the extra load), at the crossing ss_hot_low 0.39 dB (0.33 dB without it) and at the crossing ss_res_bcs_hot 0.49 dB (0.45 dB without it), against the 0.5 dB limit. The same check on commit 18fe2f0 gave 0.25 and 0.39 dB at the first two.
 
 The IF offset
 -------------
@@ -457,7 +457,7 @@ The rows below were rerun on commit 6971c2b with ``signoff sim signoff/micromixe
 
 On commit cdd6a55 the same switching bench gives k_lo 0.976, 0.981 and 0.966, and the conversion bench at typ gives 15.85 dB in high gain and 4.17 dB in low gain. The two_tone bench gave a low-gain IIP3 of 1.54 to 2.60 dBm over the corners on commit 83462bd (doc/failures.md, under "Model bench stops on the low-gain playback"), so the least over the corners fell from 1.54 to 0.17 dBm, which fits the larger emitter capacitance on the tails. It was not rerun on commit cdd6a55.
 
-The conversion bench over 40 fixed-seed samples at typ (``signoff sim signoff/micromixer.toml conversion --corner typ --samples 40``) gives an IF offset of 7.2 mV sigma on commit 6971c2b, the larger of the two modes, with 18.9 mV at worst, and at most 5.2 mV of LO leakage. The same run on commit 83462bd gave 8.0 mV sigma, 19.1 mV at worst and 5.3 mV of LO leakage. Seeds 1 to 30 of the new run give 6.0 mV in high gain, as the offset deck does, and seeds 31 to 40 give 9.9 mV. Forty samples give sigma to within about 11 %, so the 30-seed deck is the better measure of the change. The 300-sample run of ``make mismatch`` was not rerun here.
+The conversion bench over 40 fixed-seed samples at typ (``signoff sim signoff/micromixer.toml conversion --corner typ --samples 40``) gives an IF offset of 7.2 mV sigma on commit 6971c2b, the larger of the two modes, with 18.9 mV at worst, and at most 5.2 mV of LO leakage. The same run on commit 83462bd gave 8.0 mV sigma, 19.1 mV at worst and 5.3 mV of LO leakage. Seeds 1 to 30 of the new run give 6.0 mV in high gain, as the offset deck does, and seeds 31 to 40 give 9.9 mV. Forty samples give sigma to within about 11 %, so the 30-seed deck is the better measure of the change. The 300-sample run of ``make mismatch`` on commit 17540ac gives 7.15 mV sigma at typ (R31).
 
 Changes to the plan
 -------------------

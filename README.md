@@ -68,7 +68,7 @@ The table holds every row of the specification and the project's own rows, from 
 
 The rated input is -10 dBm available at RFIN, where the quad stays forward-active and Q1 keeps 0.3 V of Vce. The absolute maximum is 0 dBm in either mode, with GAIN toggled, at 2.25 to 2.75 V and -20 to 85 C: devices may saturate there but no npn13G2 sees more than 1.5 V, and the gain comes back within 1 dB in 50 ns. Power is 21.7 mW at typ and 24.3 mW at fast_hot (2.75 V, 85 C), in either mode. The input P1dB is -13.8 dBm in high gain at every corner and -6.6 to -7.2 dBm in low gain (compression benches).
 
-The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the collectors of the quad's inner units, QC and QD, crossed in layout/quad.tcl) fails LVS of the quad. The 300-sample mismatch run in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on.
+The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the collectors of the quad's inner units, QC and QD, crossed in layout/quad.tcl) fails LVS of the quad. The mismatch table in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. doc/mismatch.md is still of commit e236730: the run of commit 17540ac met every row over 300 samples at typ (IF offset 7.15 mV sigma, -19.7 mV at worst), but 13 of its 100 fast_hot samples stopped in the operating point, so its hot rows are open in signoff/pending.
 
 `make signoff` on commit 13c3623 took 23 min 15 s on 8 cores (154 min of CPU), its spec check 1184 s and its fault check 210 s. CI adds the model's testbenches, the tcltest cases and the package case, so it takes about 26 min, over the 25 minute target (doc/design_review.rst, R33).
 

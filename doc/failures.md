@@ -163,7 +163,7 @@ The compression_lg bench gave a least step of -1.02 dB at slow_cold from -4 to -
 
 ## IF offset sigma over 6 mV
 
-The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), against a goal of 6 mV. A ranking by mismatch group in a scratch offset deck (seeds 1 to 30, high gain, typ) gave 5.0 mV from the quad, 4.0 mV from the followers Q7 and Q8, 3.7 mV from the X sources and 2.1 mV from the input pair, and under 0.15 mV from every other group. Each follower is now three Nx=2 instances, which gives 2.0 mV. MLP and MLN at 1000/0.7 um, for about 30 % less from the sources, took the quad's Vbc at the onset to 0.498 V at fast_hot and 0.501 V at slow_cold, both at -20 C, with the common-mode amplifier at four times its current, and were dropped. The deck now gives 7.8 mV sigma, and the quad, which is drawn, keeps the goal out of reach: with the sources and the pair it alone sums to 6.6 mV. Each quad device is now two Nx=2 units (commit 6971c2b), and the deck gives 2.9 mV for the quad and 6.0 mV in all.
+The IF offset had 8.25 mV sigma over 300 samples at typ (commit e236730), against a goal of 6 mV. A ranking by mismatch group in a scratch offset deck (seeds 1 to 30, high gain, typ) gave 5.0 mV from the quad, 4.0 mV from the followers Q7 and Q8, 3.7 mV from the X sources and 2.1 mV from the input pair, and under 0.15 mV from every other group. Each follower is now three Nx=2 instances, which gives 2.0 mV. MLP and MLN at 1000/0.7 um, for about 30 % less from the sources, took the quad's Vbc at the onset to 0.498 V at fast_hot and 0.501 V at slow_cold, both at -20 C, with the common-mode amplifier at four times its current, and were dropped. The deck then gave 7.8 mV sigma, with the quad, the sources and the pair alone summing to 6.6 mV. The third attempt split each quad device into two units (design review, The IF offset), which gives 6.04 mV in the deck and 7.15 mV sigma over the 300 samples of `make mismatch` at typ (commit 17540ac), so the 6 mV goal stays out of reach, with the limit 3.5 sigma away. Each quad device is now two Nx=2 units (commit 6971c2b), and the deck gives 2.9 mV for the quad and 6.0 mV in all.
 
 ## Model bench stops on the low-gain playback
 
@@ -180,6 +180,10 @@ The same runs gave a model low-gain IIP3 1.70 dB above the transistors' at slow_
 ## Quad units of Nx=2 loaded the tails
 
 Splitting each quad device into two Nx=2 units for the offset (commit 6971c2b) left every row of its checks met, but the model bench's low-gain IIP3 on transistors fell to 0.17 dBm at slow_cold, against 1.24 dBm with two Nx=1 units, which have the emitter area of the old single Nx=2 device. The units are now Nx=1. The ring of 16 dummies also made the quad 24 of the 48 npn13G2 devices that every whole-mixer deck simulates, and `make signoff` took 24 min 46 s. Every dummy is a device in the extraction. The dummies are now one row above and one below the core, four in all, so that every unit has a device above and below it and a free outer side, and the quad's extraction holds 12 devices.
+
+## Operating point fails in fast_hot mismatch samples
+
+`make mismatch` on commit 17540ac (the circuit of commit 13c3623) ran 300 samples at typ and 100 at fast_hot. Every typ sample met every row, but at fast_hot 13 samples (seeds 1, 8, 10, 50, 54, 63, 67, 73, 74, 77, 78, 89 and 98) stopped in the operating point: gmin stepping and source stepping failed, every node read NaN, and ngspice named xqr1 in bias. signoff gave the three hot rows no figure, and scripts/mismatch.tcl refused to write doc/mismatch.md without them, so doc/mismatch.md still describes commit e236730. Seed 1 in a scratch deck failed the same way with itl1=1000, with more gmin and source steps, with gear, rshunt=1e10, gmin=1e-10, noopiter or tighter tolerances, and converged (IF common mode 1.76 V, 9 mA from VDD) as soon as mismatch was turned off in any one device group, HBTs, hv MOS or resistors. It is not fixed, and the hot rows are listed in signoff/pending. A scratch parse of the 90 fast_hot logs that print all three figures gives an IF offset of 7.8 mV sigma and 18.8 mV at worst.
 
 ## Model testbench under Verilator
 
