@@ -171,7 +171,7 @@ The plan was reviewed before the first circuit by hand calculation against the s
    * - R33
      - CI took 29 minutes, and benches/vce.inc left out the four clamps.
      - minor
-     - vce.inc probes the clamps. The compression bench is two benches, one a mode, and the model fault runs on a low-gain model bench of its own, so that the long decks run side by side. ``make signoff`` on commit 13c3623 takes 23 min 15 s (154 min of CPU on 8 cores), so CI takes about 26 min and stays over the 25 minute target. The CPU time alone sets 19 min for the sign-off, and the model bench at three corners takes most of it.
+     - vce.inc probes the clamps. The compression bench is two benches, one a mode, and the model fault runs on a low-gain model bench of its own, so that the long decks run side by side. ``.ci/run`` on a clean clone of commit fb31099 passes in 21 min 45 s on 8 cores (spec check 1065 s, fault check 191 s). ``make signoff`` in a working tree took 23 min 15 s and 154 min of CPU on commit 13c3623, so the sign-off is bound by CPU time, most of it the model bench at three corners.
      - CI wall time on a clean clone; vce.inc
 
 The X node
