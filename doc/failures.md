@@ -183,7 +183,7 @@ Splitting each quad device into two Nx=2 units for the offset (commit 6971c2b) l
 
 ## Operating point fails in fast_hot mismatch samples
 
-`make mismatch` on commit 17540ac (the circuit of commit 13c3623) ran 300 samples at typ and 100 at fast_hot. Every typ sample met every row, but at fast_hot 13 samples (seeds 1, 8, 10, 50, 54, 63, 67, 73, 74, 77, 78, 89 and 98) stopped in the operating point: gmin stepping and source stepping failed, every node read NaN, and ngspice named xqr1 in bias. signoff gave the three hot rows no figure, and scripts/mismatch.tcl refused to write doc/mismatch.md without them, so doc/mismatch.md still describes commit e236730. Seed 1 in a scratch deck failed the same way with itl1=1000, with more gmin and source steps, with gear, rshunt=1e10, gmin=1e-10, noopiter or tighter tolerances, and converged (IF common mode 1.76 V, 9 mA from VDD) as soon as mismatch was turned off in any one device group, HBTs, hv MOS or resistors. It is not fixed, and the hot rows are listed in signoff/pending. A scratch parse of the 90 fast_hot logs that print all three figures gives an IF offset of 7.8 mV sigma and 18.8 mV at worst.
+`make mismatch` on commit 17540ac (the circuit of commit 13c3623) ran 300 samples at typ and 100 at fast_hot. Every typ sample met every row, but at fast_hot 13 samples (seeds 1, 8, 10, 50, 54, 63, 67, 73, 74, 77, 78, 89 and 98) stopped in the operating point: gmin stepping and source stepping failed, every node read NaN, and ngspice named xqr1 in bias. signoff gave the three hot rows no figure, and scripts/mismatch.tcl refused to write doc/mismatch.md without them, so doc/mismatch.md still describes commit e236730. Seed 1 in a scratch deck failed the same way with itl1=1000, with more gmin and source steps, with gear, rshunt=1e10, gmin=1e-10, noopiter or tighter tolerances, and converged (IF common mode 1.76 V, 9 mA from VDD) as soon as mismatch was turned off in any one device group, HBTs, hv MOS or resistors. A .nodeset of all 188 nodes, taken from the same deck's operating point with HBT mismatch off, let seed 1 converge (IF common mode 1.76 V, 8.9 mA from VDD), so the fault lies in the solver's start and a bench that seeds its operating point should mend it. It is not mended yet, and the hot rows are listed in signoff/pending. A scratch parse of the 90 fast_hot logs that print all three figures gives an IF offset of 7.8 mV sigma and 18.8 mV at worst.
 
 ## Model testbench under Verilator
 
