@@ -34,11 +34,12 @@ set cell_height [expr {$implant_top - $implant_bottom + ($rows - 1) * $pitch_y}]
 set centre_x [expr {$cell_width / 2.0}]
 
 # Set the wiring
-set tail_offset [expr {$nx == 1 ? 5.0 : 6.0}]
+# Keep the outer collector riser 0.22 um clear of the tail jog, which lands on the outer emitter's end.
+# These distances from the centre line hold for Nx=1 only; check them again for another Nx.
+set tail_offset 5.0
 set tail_width 2.0
-# Keep the outer collector riser 0.22 um clear of the tail jog, which lands on the outer emitter's end
-set inner_riser [expr {$nx == 1 ? 2.2 : 2.6}]
-set outer_riser [expr {$nx == 1 ? 2.95 : 3.4}]
+set inner_riser 2.2
+set outer_riser 2.95
 set riser_width 0.5
 set trunk_width 0.5
 set pin_depth 0.5
@@ -187,7 +188,7 @@ foreach {name base side index} {QA QBP -1 1 QB QBN 1 2} {
 # riser away from the centre line and the inner units (C, D) on one nearer to it. A Metal4 track
 # between the two inner rows joins each outer riser to the inner riser of the other column, so XP
 # and XN have equal lengths and cross once each, where a track passes over the other net's inner
-# riser. The risers keep clear of the tail stubs at every Nx.
+# riser.
 puts "quad: wiring the collectors"
 set track_xn [expr {[device_y 2] + 2.66}]
 set track_xp [expr {[device_y 2] + 3.76}]
