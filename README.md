@@ -47,7 +47,7 @@ The table holds every row of the specification and the project's own rows, from 
 | Q1's least Vce over the same record, -20 and 85 C (own row) | at least 0.3 V | 0.622 | 0.342 | 0.898 | transistors | met |
 | Recovery to within 1 dB after 20 ns at 0 dBm, high gain (own row) | at most 50 ns | 11.5 | 9.0 | 16.5 | transistors | met |
 | Recovery to within 1 dB after 20 ns at 0 dBm, low gain (own row) | at most 50 ns | 34.5 | 26.5 | 40.0 | transistors | met |
-| Largest npn13G2 Vce at power-up, 2.25 and 2.75 V (own row) | at most 1.5 V | 1.33 | 1.48 | 1.34 | transistors | met |
+| Largest npn13G2 Vce at power-up, VDD ramped in 1 us, IREF ramped to 50 uA in 1 us, 1 us after VDD, 10 pF LO DC blocks, 2.25 and 2.75 V (own row) | at most 1.5 V | 1.33 | 1.48 | 1.34 | transistors | met |
 | Supply current within 1 % after IREF steps to 50 uA (own row) | at most 2 us | 0.149 | 0.159 | 0.140 | transistors | met |
 | IF common mode within 1 % after IREF steps to 50 uA (own row) | at most 2 us | 0.099 | 0.117 | 0.083 | transistors | met |
 | Low-gain IIP3 on transistors, worse of -35 and -30 dBm per tone (own row) | at least -5 dBm | 1.77 | 1.23 | 2.43 | transistors | met |

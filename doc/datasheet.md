@@ -47,7 +47,7 @@ The micromixer converts a 3.1 to 4.8 GHz ultra-wideband RF signal to a different
 | Reference | 50 uA into IREF |
 | GAIN | static in use; the switch gates are slowed to edges of about 5 ns |
 | RF level | rated input -10 dBm available; absolute maximum 0 dBm in either mode over the whole supply and temperature range, where devices may saturate but no npn13G2 exceeds 1.5 V of Vce and the gain recovers within 1 dB in 50 ns |
-| Power-up | IREF may arrive after VDD; once IREF steps to 50 uA, the supply current and IF common mode settle within 1 % in 2 us |
+| Power-up | VDD rises from 0 V to its final value in 1 us or longer, because faster ramps take Q1, the IF stage's input pair Q5 and Q6 or the LO followers above 1.5 V of Vce; IREF may arrive after VDD; once IREF steps to 50 uA, the supply current and IF common mode settle within 1 % in 2 us |
 
 Power is 21.7 mW at typ and 24.3 mW at fast_hot (ff, 2.75 V, 85 C) in either mode, from the conversion bench of `make signoff` on commit 13c3623.
 
@@ -81,7 +81,7 @@ The table gives every row of the specification and the rows that the project add
 | Q1's least Vce over the same record, -20 and 85 C (own row) | at least 0.3 V | 0.622 | 0.342 | 0.898 | transistors ||
 | Recovery to within 1 dB after 20 ns at 0 dBm, high gain (own row) | at most 50 ns | 11.5 | 9.0 | 16.5 | transistors ||
 | Recovery to within 1 dB after 20 ns at 0 dBm, low gain (own row) | at most 50 ns | 34.5 | 26.5 | 40.0 | transistors ||
-| Largest npn13G2 Vce at power-up, 2.25 and 2.75 V (own row) | at most 1.5 V | 1.33 | 1.48 | 1.34 | transistors ||
+| Largest npn13G2 Vce at power-up, VDD ramped in 1 us, IREF ramped to 50 uA in 1 us, 1 us after VDD, 10 pF LO DC blocks, 2.25 and 2.75 V (own row) | at most 1.5 V | 1.33 | 1.48 | 1.34 | transistors ||
 | Supply current within 1 % after IREF steps to 50 uA (own row) | at most 2 us | 0.149 | 0.159 | 0.140 | transistors ||
 | IF common mode within 1 % after IREF steps to 50 uA (own row) | at most 2 us | 0.099 | 0.117 | 0.083 | transistors ||
 | Low-gain IIP3 on transistors, worse of -35 and -30 dBm per tone (own row) | at least -5 dBm | 1.77 | 1.23 | 2.43 | transistors ||
@@ -131,7 +131,7 @@ Add the `design` folder to xschem's library path and place `mixer.sym`. Its symb
 xmix vdd 0 rfin lop lon ifp ifn iref gain mixer
 ```
 
-The subcircuit's pins are in the order VDD VSS RFIN LOP LON IFP IFN IREF GAIN. Feed IREF from a current source of 50 uA, drive LOP and LON through DC blocks (10 pF or more), and leave RFIN without DC. benches/ports.inc holds the ports that every bench of the project uses.
+The subcircuit's pins are in the order VDD VSS RFIN LOP LON IFP IFN IREF GAIN. Feed IREF from a current source of 50 uA, drive LOP and LON through DC blocks of 10 pF, the size that the power-up row is run with, and leave RFIN without DC. Larger blocks slow the LO bias at power-up: with blocks of 100 pF the LO followers exceed 1.5 V of Vce. benches/ports.inc holds the ports that every bench of the project uses.
 
 ### In a chip simulation
 
