@@ -174,9 +174,9 @@ The plan was reviewed before the first circuit by hand calculation against the s
      - vce.inc probes the clamps. The compression bench is two benches, one a mode, and the model fault runs on a low-gain model bench of its own, so that the long decks run side by side. ``.ci/run`` on a clean clone of commit fb31099 passes in 21 min 45 s on 8 cores (spec check 1065 s, fault check 191 s). ``make signoff`` in a working tree took 23 min 15 s and 154 min of CPU on commit 13c3623, so the sign-off is bound by CPU time, most of it the model bench at three corners.
      - CI wall time on a clean clone; vce.inc
    * - R34
-     - VDD ramps under 1 us or 100 pF LO DC blocks take Q1, Q5 or the LO followers over 1.5 V.
+     - At 2.75 V, VDD ramps of 500 ns or less or 100 pF LO blocks take Q1, Q5, QFP or QFN over 1.5 V.
      - minor
-     - The datasheet requires ramps of 1 us or more and 10 pF blocks.
+     - Datasheet: 1 us ramps or slower, 10 pF blocks.
      - power-up bench, powerup_vce_max
 
 The X node

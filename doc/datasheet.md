@@ -47,7 +47,7 @@ The micromixer converts a 3.1 to 4.8 GHz ultra-wideband RF signal to a different
 | Reference | 50 uA into IREF |
 | GAIN | static in use; the switch gates are slowed to edges of about 5 ns |
 | RF level | rated input -10 dBm available; absolute maximum 0 dBm in either mode over the whole supply and temperature range, where devices may saturate but no npn13G2 exceeds 1.5 V of Vce and the gain recovers within 1 dB in 50 ns |
-| Power-up | VDD rises from 0 V to its final value in 1 us or longer, because faster ramps take Q1, the IF stage's input pair Q5 and Q6 or the LO followers above 1.5 V of Vce; IREF may arrive after VDD; once IREF steps to 50 uA, the supply current and IF common mode settle within 1 % in 2 us |
+| Power-up | VDD rises from 0 V to its final value in 1 us or longer, the ramp that the power-up row is run with; at 2.75 V, ramps of 500 ns or faster take Q1, the IF stage's input pair or the LO followers above 1.5 V of Vce; IREF may arrive after VDD; once IREF steps to 50 uA, the supply current and IF common mode settle within 1 % in 2 us |
 
 Power is 21.7 mW at typ and 24.3 mW at fast_hot (ff, 2.75 V, 85 C) in either mode, from the conversion bench of `make signoff` on commit 13c3623.
 
@@ -131,7 +131,7 @@ Add the `design` folder to xschem's library path and place `mixer.sym`. Its symb
 xmix vdd 0 rfin lop lon ifp ifn iref gain mixer
 ```
 
-The subcircuit's pins are in the order VDD VSS RFIN LOP LON IFP IFN IREF GAIN. Feed IREF from a current source of 50 uA, drive LOP and LON through DC blocks of 10 pF, the size that the power-up row is run with, and leave RFIN without DC. Larger blocks slow the LO bias at power-up: with blocks of 100 pF the LO followers exceed 1.5 V of Vce. benches/ports.inc holds the ports that every bench of the project uses.
+The subcircuit's pins are in the order VDD VSS RFIN LOP LON IFP IFN IREF GAIN. Feed IREF from a current source of 50 uA, drive LOP and LON through DC blocks of 10 pF, the size that the power-up row is run with, and leave RFIN without DC. Larger blocks slow the LO bias at power-up: with blocks of 100 pF the LO followers exceed 1.5 V of Vce at ss and 2.75 V. benches/ports.inc holds the ports that every bench of the project uses.
 
 ### In a chip simulation
 
