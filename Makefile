@@ -35,14 +35,17 @@ build/netlist/micromixer.spice: $(NETLISTS) design/mixer.spice
 	  cat $^; } > $@
 
 # Draw the RF stage and the quad, each in a folder of its own
+# The kit's deck misses the wide-metal spaces between two wide lines, so check them here and keep no
+# GDS that fails them.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/pcells.py
+build/layout/%.gds: layout/%.tcl layout/pcells.py layout/wide_space.drc
 	@mkdir -p $(@D)/$*
 	rm -f $(@D)/$*/*.mag $@
 	cd $(@D)/$* && PROJECT_ROOT=$(CURDIR) magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/$< < /dev/null
 	@test -s $@ || { echo "$@: Magic wrote no GDS"; exit 1; }
+	klayout -b -r layout/wide_space.drc -rd input=$@ || { rm -f $@; exit 1; }
 
 # Run one bench at one corner while designing, with the drawn cells that the configuration names
 sim: netlist layout

@@ -178,6 +178,11 @@ The plan was reviewed before the first circuit by hand calculation against the s
      - minor
      - Datasheet: 1 us ramps or slower, 10 pF blocks.
      - power-up bench, powerup_vce_max
+   * - R35
+     - Three Metal3 spaces in the quad (tail jog to outer collector riser) and one Metal2 space in the RF stage (Q1's VB1 column to its emitter) were 0.225 um between lines both wider than 0.39 um, under the 0.24 um of Mn.e. The kit's deck, which signoff's DRC runs, passes such a pair.
+     - major
+     - The quad's tail via sits 0.23 um inside the outer emitter's end and the RF stage's columns start 1.17 um right of the last emitter's centre, which leaves 0.245 um. ``make layout`` checks M1.e, M1.f, Mn.e and Mn.f with shielding off (layout/wide_space.drc) and keeps no GDS that fails them.
+     - ``make layout``; tcltest cases in tests/wide_space.test
 
 The X node
 ----------
@@ -352,7 +357,7 @@ Two units of Nx=1, which keep the old emitter area, were compared with two of Nx
      - 4.192
      - 10.674
 
-The layout places the eight units in a common-centroid core of two columns by four rows, A B, C D, C D and A B from the top, with a row of two dummies above and below (12.5 x 38.2 um). Every unit then has a device above and below it and a free outer side. The first layout had a ring of 16 dummies, but each dummy is a device in the extraction, and with them the quad was half of the whole mixer's 48 npn13G2 devices. Column 1 holds every QBP base and column 2 every QBN base, each on one trunk. The two A-B rows join TAILP and the two C-D rows TAILN. In each column the outer units rise on one Metal3 riser and the inner units on another, and two Metal4 tracks between the inner rows join each outer riser to the other column's inner riser, so XP and XN have equal lengths and cross symmetrically. DRC and LVS are clean (``signoff extract signoff/quad.toml quad``, commit 13c3623). The planted layout fault crosses the inner risers (QC on XP, QD on XN) and fails LVS of the quad.
+The layout places the eight units in a common-centroid core of two columns by four rows, A B, C D, C D and A B from the top, with a row of two dummies above and below (12.5 x 38.2 um). Every unit then has a device above and below it and a free outer side. The first layout had a ring of 16 dummies, but each dummy is a device in the extraction, and with them the quad was half of the whole mixer's 48 npn13G2 devices. Column 1 holds every QBP base and column 2 every QBN base, each on one trunk. The two A-B rows join TAILP and the two C-D rows TAILN. In each column the outer units rise on one Metal3 riser and the inner units on another, and two Metal4 tracks between the inner rows join each outer riser to the other column's inner riser, so XP and XN have equal lengths and cross symmetrically. LVS and signoff's DRC were clean on commit 13c3623 (``signoff extract signoff/quad.toml quad``), and the wide-metal spaces are as given in R35. The planted layout fault crosses the inner risers (QC on XP, QD on XN) and fails LVS of the quad.
 
 The capacitance table and the rows below are of the Nx=2 units with the ring of dummies (commit 6971c2b) and were not rerun for the present quad. Its rows at every corner are in the README's results, from ``make signoff`` on commit 13c3623. The larger quad loads X and the LO. An AC run at 100 MHz of the conversion bench's typ deck, LO and RF at rest, Y held, with each pin pair of the quad driven differentially through a 0 V source, gives the quad's extracted capacitance per pin below (commits cdd6a55 and 6971c2b). The added 14 fF is 1 % of the 1.42 pF at X (The X node). At typ the high-gain gain at IF 1.5 GHz falls by 0.1 dB (conversion bench, both commits) and the high-gain loop gain at 1 MHz is 7.53 against the 7.60 of the loop table above. The switching factor rises slightly, which shows that the LO followers drive the larger base load.
 

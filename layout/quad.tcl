@@ -34,8 +34,7 @@ set cell_height [expr {$implant_top - $implant_bottom + ($rows - 1) * $pitch_y}]
 set centre_x [expr {$cell_width / 2.0}]
 
 # Set the wiring
-# Keep the outer collector riser 0.22 um clear of the tail jog, which lands on the outer emitter's end.
-# These distances from the centre line hold for Nx=1 only; check them again for another Nx.
+# The distances from the centre line and the via's inset hold for Nx=1 only; check them again for another Nx.
 set tail_offset 5.0
 set tail_width 2.0
 set inner_riser 2.2
@@ -45,6 +44,10 @@ set trunk_width 0.5
 set pin_depth 0.5
 set strap_left -1.2
 set strap_right -0.6
+# Land the tail via 0.23 um inside the outer emitter's end, so that the tail jog stays 0.245 um clear of
+# the outer collector riser: both are wider than 0.39 um and run side by side for 1.4 um, where the kit
+# asks 0.24 um (Mn.e)
+set via_inset 0.23
 
 proc at {value} {
     return [format %.3fum $value]
@@ -138,7 +141,7 @@ foreach {left right tail side index} {QA QB TAILP -1 3 QC QD TAILN 1 4} {
     set stub_left [expr {$stub_x - $tail_width / 2.0}]
     set stub_right [expr {$stub_x + $tail_width / 2.0}]
     set outer_x [expr {$side < 0 ? $left_x : $right_x}]
-    set via_x [expr {max($outer_x - $emitter_end + 0.25, min($stub_x, $outer_x + $span + $emitter_end - 0.25))}]
+    set via_x [expr {max($outer_x - $emitter_end + $via_inset, min($stub_x, $outer_x + $span + $emitter_end - $via_inset))}]
     set top 0
     foreach row $rows_of($left) {
         set y [expr {[device_y $row] + $emitter_y}]

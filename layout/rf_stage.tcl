@@ -105,7 +105,9 @@ foreach {i dir} {1 -1 4 1} {
 }
 
 # Take VB1 from Q1 down on Metal2 to a bus under the resistors, and from Q4 down to C2
-set right [expr {$span + 1.15}]
+# Keep the columns right of Q1, Q2 and Q4 0.245 um from the emitter's Metal2 end: Q1's column and
+# emitter are both wider than 0.39 um and run side by side for 1.1 um, where the kit asks 0.24 um (Mn.e).
+set right [expr {$span + 1.17}]
 set vb_x [expr {$x4 + $span + 0.8}]
 set vb_y [expr {$yr - 1.4}]
 set bus_y [expr {$yr - 2.4}]

@@ -68,7 +68,7 @@ The table holds every row of the specification and the project's own rows, from 
 
 The rated input is -10 dBm available at RFIN, where the quad stays forward-active and Q1 keeps 0.3 V of Vce. The absolute maximum is 0 dBm in either mode, with GAIN toggled, at 2.25 to 2.75 V and -20 to 85 C: devices may saturate there but no npn13G2 sees more than 1.5 V, and the gain comes back within 1 dB in 50 ns. Power is 21.7 mW at typ and 24.3 mW at fast_hot (2.75 V, 85 C), in either mode. The input P1dB is -13.8 dBm in high gain at every corner and -6.6 to -7.2 dBm in low gain (compression benches).
 
-The two block configurations end SIGNOFF OPEN with DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the collectors of the quad's inner units, QC and QD, crossed in layout/quad.tcl) fails LVS of the quad. The mismatch table in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. doc/mismatch.md is still of commit e236730: the run of commit 17540ac met every row over 300 samples at typ (IF offset 7.15 mV sigma, -19.7 mV at worst), but 13 of its 100 fast_hot samples stopped in the operating point, so its hot rows are open in signoff/pending.
+The two block configurations end SIGNOFF OPEN with signoff's DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the collectors of the quad's inner units, QC and QD, crossed in layout/quad.tcl) fails LVS of the quad. The mismatch table in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. doc/mismatch.md is still of commit e236730: the run of commit 17540ac met every row over 300 samples at typ (IF offset 7.15 mV sigma, -19.7 mV at worst), but 13 of its 100 fast_hot samples stopped in the operating point, so its hot rows are open in signoff/pending.
 
 `.ci/run` on a clean clone of commit fb31099, with an empty HOME, passed in 21 min 45 s on 8 cores: SIGNOFF PASS for signoff/micromixer.toml (41 of 41 rows, spec check 1065 s, fault check 191 s), both block configurations SIGNOFF OPEN on their pending rows, and the package case passed. The circuit and figures are those of commit 13c3623.
 
@@ -99,7 +99,7 @@ Run the project's tests and the whole sign-off:
 
     make test
 
-`make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner, and `make sim BENCH=model` runs the model bench, which takes the real-number model's parameters from block runs at the corner, runs the model in Icarus and compares it with the whole mixer on transistors. `make model` runs the model's self-checking testbenches on the committed typical parameters, in Icarus and in Verilator. `make layout` draws rf_stage and quad into build/layout/ (Magic in batch, with the kit's KLayout PCells for the devices). `make test` draws the layouts, runs the tcltest cases in tests/, the model's testbenches, then `signoff run` on every configuration in signoff/ (micromixer, quad, rf_stage), and last `make params`, which fails when the committed model/micromixer_params.sv differs from the typical parameters that the sign-off's model bench derived by more than 1 % in any parameter or 0.05 dB in a noise figure. `make test` fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`make sim BENCH=noise CORNER=slow_cold` runs any other bench at any corner, and `make sim BENCH=model` runs the model bench, which takes the real-number model's parameters from block runs at the corner, runs the model in Icarus and compares it with the whole mixer on transistors. `make model` runs the model's self-checking testbenches on the committed typical parameters, in Icarus and in Verilator. `make layout` draws rf_stage and quad into build/layout/ (Magic in batch, with the kit's KLayout PCells for the devices). It then checks their wide-metal spaces (the kit's rules M1.e and M1.f, and Mn.e and Mn.f on Metal2 to Metal5) with layout/wide_space.drc and keeps no GDS that fails them, because the kit's KLayout deck, which signoff's DRC runs, misses a space between two lines that are both wide. `make test` draws the layouts, runs the tcltest cases in tests/, the model's testbenches, then `signoff run` on every configuration in signoff/ (micromixer, quad, rf_stage), and last `make params`, which fails when the committed model/micromixer_params.sv differs from the typical parameters that the sign-off's model bench derived by more than 1 % in any parameter or 0.05 dB in a noise figure. `make test` fails on SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 `make datasheet` copies the model's typical parameters from the last sign-off run into model/micromixer_params.sv, runs the datasheet's benches at typ (datasheet/datasheet.toml) and the model's testbench, and draws the plots in doc/datasheet/. It takes about 3 minutes and needs a `make signoff` before it. doc/datasheet.md is the user guide.
 
@@ -113,7 +113,7 @@ Run the project's tests and the whole sign-off:
 |---|---|
 | design/ | xschem leaf cells and symbols, mixer.spice, the hand-written top level with the wire loads between the cells, and mixer.sym, the top level's symbol |
 | model/ | the real-number SystemVerilog model, its self-checking testbenches (the whole model, the low-gain two tones alone, and the noise seed) and the typical parameter package (generated by the model bench) |
-| layout/ | Magic Tcl scripts of rf_stage and quad, and pcells.py, which writes the kit's PCells to a device GDS |
+| layout/ | Magic Tcl scripts of rf_stage and quad, pcells.py, which writes the kit's PCells to a device GDS, and wide_space.drc, the wide-metal spacing check |
 | benches/ | ngspice decks: conversion, noise, s11, headroom and overload (-10 and 0 dBm), recovery, powerup (IREF late) and powerup_step (IREF stepped), two_tone, compression_hg, compression_lg, switching, and benches/model/, the block decks of the model bench |
 | scripts/ | Tcl: the loop bench (Tian's method on the real netlist), the model bench and its fits (model.tcl, rffit.tcl), the package comparison (params.tcl), the settling after the IREF step (settle.tcl), the crossings and mismatch tables and the datasheet's plots |
 | tests/ | tcltest cases, tests/cases/ (own inputs), tests/faults/ (planted faults), tests/signoff/ (the package case, run after the sign-off) |
