@@ -70,7 +70,7 @@ The rated input is -10 dBm available at RFIN, where the quad stays forward-activ
 
 The two block configurations end SIGNOFF OPEN with signoff's DRC clean, LVS matched and the extraction done. Their rows are open in signoff/pending, because signoff fails a row of kind analog while a cell of its bench has no layout, and lo_buffer, if_tia and bias are not drawn yet. Each row's own ROW/schematic item, which simulates the extracted block among its schematic neighbours, holds the same limit and passes. The function fault (the high-gain feedback of if_tia taken to the wrong inputs) fails function_typ, the model fault (if_tia's tail device 32 um wide in place of 320 um) fails the model's low-gain IIP3, and the layout fault (the collectors of the quad's inner units, QC and QD, crossed in layout/quad.tcl) fails LVS of the quad. The mismatch table in doc/mismatch.md and the eight crossings in doc/crossings.md are records outside CI, each naming the commit it ran on. doc/mismatch.md is still of commit e236730: the run of commit 17540ac met every row over 300 samples at typ (IF offset 7.15 mV sigma, -19.7 mV at worst), but 13 of its 100 fast_hot samples stopped in the operating point, so its hot rows are open in signoff/pending.
 
-`.ci/run` on a clean clone of commit fb31099, with an empty HOME, passed in 21 min 45 s on 8 cores: SIGNOFF PASS for signoff/micromixer.toml (41 of 41 rows, spec check 1065 s, fault check 191 s), both block configurations SIGNOFF OPEN on their pending rows, and the package case passed. The circuit and figures are those of commit 13c3623.
+`.ci/run` on a clean clone of commit fb31099, with an empty HOME, passed in 21 min 45 s on 8 cores: SIGNOFF PASS for signoff/micromixer.toml (41 of 41 rows, spec check 1065 s, fault check 191 s), both block configurations SIGNOFF OPEN on their pending rows, and the package case passed. The circuit and figures are those of commit 13c3623. On an 8-core 2.0 GHz machine, `.ci/run` on commit ea94b1e took 49 min. There the model bench took 29 to 30 minutes at each corner and timed out at fast_hot against signoff's default limit of 30 minutes a run, so the model, model_low_gain and compression benches may now run 60 minutes.
 
 doc/datasheet.md is the user guide, with the model's parameters at each corner and its valid range.
 
